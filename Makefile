@@ -1,0 +1,22 @@
+CONFIG := signoff/isslightpump.toml
+CORNER ?= tt
+PYTHON ?= /usr/bin/python3
+BENCHES := pump_pm pump_spm pump_sm charge_stop offset sh_loop startup
+
+.PHONY: all test ci $(BENCHES) clean
+
+all: trim
+
+include mk/trim.mk
+
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+.subckt rcp_decode clk smp ready rst_n cmp_hi cmp_lo smp_sync decided mode1 mode0 clk_mode
++ en_in0 en_in1 en_in2 en_in3 en_ser0 en_ser1 en_ser2 en_ser3 en_out0 en_out1 en_out2 en_out3 vdd vss
+
+xbufclk clk vss vss vdd vdd clkin sky130_fd_sc_hd__clkbuf_2
+
+* window synchroniser
+xsync1 clkin smp rst_n vss vss vdd vdd s1 sky130_fd_sc_hd__dfrtp_1
+xsync2 clkin s1 rst_n vss vss vdd vdd s2 sky130_fd_sc_hd__dfrtp_1
+xinvs1 s1 vss vss vdd vdd s1_n sky130_fd_sc_hd__inv_1
+xbufsync s1 vss vss vdd vdd smp_sync sky130_fd_sc_hd__buf_1
+
+* one strobe at the end of a window, only after trim
+xfall s1 s2 vss vss vdd vdd fall sky130_fd_sc_hd__and2b_1
+xstrobe fall ready vss vss vdd vdd strobe sky130_fd_sc_hd__and2_1
+
+* comparators run on clk during trim, then once a window
+xmuxclk clkin strobe ready vss vss vdd vdd clk_mode_raw sky130_fd_sc_hd__mux2_1
+xbufcmp clk_mode_raw vss vss vdd vdd clk_mode sky130_fd_sc_hd__clkbuf_1
+
+* mode registers, loaded one clk after the strobe
+xmuxhi m1 cmp_hi strobe vss vss vdd vdd m1_next sky130_fd_sc_hd__mux2_1
+xmuxlo m0 cmp_lo strobe vss vss vdd vdd m0_next sky130_fd_sc_hd__mux2_1
+xreghi clkin m1_next rst_n vss vss vdd vdd m1 sky130_fd_sc_hd__dfrtp_1
+xreglo clkin m0_next rst_n vss vss vdd vdd m0 sky130_fd_sc_hd__dfrtp_1
+
+* decided rises one clk after the mode registers and clears in the next window, so enables only
+* ever turn on from all-off and never see the registers change
+xregstb clkin strobe rst_n vss vss vdd vdd strobe_late sky130_fd_sc_hd__dfrtp_1
+xhold strobe_late d s1_n vss vss vdd vdd d_next sky130_fd_sc_hd__o21a_1
+xregdec clkin d_next rst_n vss vss vdd vdd d sky130_fd_sc_hd__dfrtp_1
+
+* mode table
+xgatea d m1 vss vss vdd vdd a sky130_fd_sc_hd__and2_1
+xormode m1 m0 vss vss vdd vdd m1or0 sky130_fd_sc_hd__or2_1
+xgateb d m1or0 vss vss vdd vdd b sky130_fd_sc_hd__and2_1
+xgatec m1 d vss vss vdd vdd c sky130_fd_sc_hd__and2b_1
+xgatee m1or0 d vss vss vdd vdd e sky130_fd_sc_hd__and2b_1
+
+* enables
+xin0 d vss vss vdd vdd en_in0 sky130_fd_sc_hd__buf_1
+xin1 a vss vss vdd vdd en_in1 sky130_fd_sc_hd__buf_1
+xin2 b vss vss vdd vdd en_in2 sky130_fd_sc_hd__buf_1
+xin3 a vss vss vdd vdd en_in3 sky130_fd_sc_hd__buf_1
+xser0 d vss vss vdd vdd en_ser0 sky130_fd_sc_hd__buf_1
+xser1 c vss vss vdd vdd en_ser1 sky130_fd_sc_hd__buf_1
+xser2 e vss vss vdd vdd en_ser2 sky130_fd_sc_hd__buf_1
+xser3 c vss vss vdd vdd en_ser3 sky130_fd_sc_hd__buf_1
+xout0 a vss vss vdd vdd en_out0 sky130_fd_sc_hd__buf_1
+xout1 b vss vss vdd vdd en_out1 sky130_fd_sc_hd__buf_1
+xout2 a vss vss vdd vdd en_out2 sky130_fd_sc_hd__buf_1
+xout3 d vss vss vdd vdd en_out3 sky130_fd_sc_hd__buf_1
+
+* flags out
+xbufdec d vss vss vdd vdd decided sky130_fd_sc_hd__buf_1
+xbufm1 m1 vss vss vdd vdd mode1 sky130_fd_sc_hd__buf_1
+xbufm0 m0 vss vss vdd vdd mode0 sky130_fd_sc_hd__buf_1
+.ends rcp_decode

@@ -1,0 +1,28 @@
+"""Writes the synthetic whole-circuit waveforms that tests/test_measure.py reads (generated files)."""
+import os
+
+import numpy as np
+
+here = os.path.dirname(os.path.abspath(__file__))
+names = ["time", "v(xtop.xctrl.decided)", "v(mode1)", "v(mode0)", "v(vsa)", "v(vbat)",
+         "i(vbatoc)", "i(varr)", "i(vvdd)", "i(vsense)"]
+
+# uneven steps, denser while the ripple moves fast
+time = np.unique(np.concatenate((np.linspace(0, 46e-6, 700), np.linspace(26e-6, 27e-6, 400))))
+ripple = np.sin(2 * np.pi * 5e6 * time)
+columns = [
+    time,
+    np.where(time > 16e-6, 1.8, 0.0),
+    np.where(time > 16e-6, 0.0, 0.0),
+    np.where(time > 16e-6, 1.8, 0.0),
+    2.5 + 0.1 * ripple,
+    np.full_like(time, 4.2),
+    300e-6 * (1 + ripple),
+    1e-3 + 0 * time,
+    -10e-6 + 0 * time,
+    0.5e-6 + 0 * time,
+]
+with open(os.path.join(here, "whole_spm.txt"), "w") as handle:
+    handle.write(" ".join(names) + "\n")
+    for row in np.array(columns).T:
+        handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
