@@ -8,12 +8,15 @@ BENCHES := pump_pm pump_spm pump_sm charge_stop offset sh_loop startup
 all: trim
 
 include mk/trim.mk
+include mk/logic.mk
+include mk/flow.mk
 
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s logic
 
 ci:
 	bash .ci/run

@@ -19,9 +19,9 @@ xmsd st nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xmsu pbias st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * line decoupling
-xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, bottom plate on the rail
-xcp pbias vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-cbp vdd vss 80f $ bottom-plate estimate
+xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, bottom plate on the rail
+xcp pbias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+cbp vdd vss 20f $ bottom-plate estimate
 cwn nbias vss 30f $ wire estimate
 cwp pbias vss 30f $ wire estimate
 .ends

@@ -35,8 +35,11 @@ xmn1 t1 t2 vin vin sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=
 xmn2 t2 t1 vin vin sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81
 xmp1 t1 t2 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd=241 ps=241 $ about 80 ohm at 2.5 V, keeps the top plate within 0.5 V of vout
 xmp2 t2 t1 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd=241 ps=241
-xdpw vin vh sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
-xdsub vss vh sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=90
+* Until release the floating nodes are discharged, so that they start from a defined state.
+xmdvin vin hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmdvout vout hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmdt1 t1 hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmdt2 t2 hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * clock level shifter
 xmphb phb phase vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -111,10 +114,11 @@ xmnein1 ein einn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 p
 xmnein2 einb en_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xmpgin1 gin ein vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xmpgin2 gin rel vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ holds the gate at vh until release
-xmngin1 gin ein ngin vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-xmngin2 ngin rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+xmngin1 gin ein ngin vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3 $ slow turn-on, soft start of vin
+xmngin2 ngin rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
 xmsin vin gin vsa win sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=50 as=50 pd=201 ps=201 $ about 90 ohm at vsa 2.5 V
 xmbin1 win vin vsa win sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ well only
+xmbin3 win gin vsa win sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ pins the well to the source while the switch is on
 xmbin2 win vsa vin win sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * s_ser enable
@@ -126,10 +130,11 @@ xmneser1 eser esern vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=
 xmneser2 eserb en_ser vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xmpgser1 gser eser vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xmpgser2 gser rel vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ holds the gate at vh until release
-xmngser1 gser eser ngser vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-xmngser2 ngser rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+xmngser1 gser eser ngser vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
+xmngser2 ngser rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
 xmsser vin gser vprev wser sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=50 as=50 pd=201 ps=201 $ about 90 ohm at vprev 2.5 V
 xmbser1 wser vin vprev wser sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ well only
+xmbser3 wser gser vprev wser sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 xmbser2 wser vprev vin wser sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * s_out enable
@@ -141,8 +146,8 @@ xmneout1 eout eoutn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=
 xmneout2 eoutb en_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xmpgout1 gout eout vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xmpgout2 gout rel vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ holds the gate at vh until release
-xmngout1 gout eout ngout vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-xmngout2 ngout rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+xmngout1 gout eout ngout vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
+xmngout2 ngout rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
 xmsout vbat gout vout vbat sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=75 as=75 pd=301 ps=301 $ keeps vout within 0.3 V of vbat at the transfer peak
 
 cvin vin vss 60f $ wire estimate

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The architecture was reviewed before design work against the requirements and the plan, by working
+concrete cases through it at the worst corner. A second review added cases SR1 and SR2. Each finding
+below gives the failing case, its severity, the fix as built and the test or run that covers it.
+Figures are from schematic simulations at tt unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - test or run
+   * - DR1
+     - fatal
+     - Battery at 4.2 V with vdd absent or ramping. The switch level shifters on vh have no defined
+       state, and S_out0, S_ser1 and S_in1 on together drain the battery into the array.
+     - Every switch gate in rcp_cell is pulled to vh from the vh side by a latch that only a
+       level-shifted rst_n can release. A long PMOS stack with its gates on vdd holds the latch
+       while vdd is absent.
+     - bench/dr1_novdd.sp (vdd at 0 for 20 us, array at Voc 3.94 V): the largest battery current is 0.015 uA at tt, 0.005 uA at ss_cold and 0.013 uA at ff_hot (row dr1_battery_leak, limit 1 uA).
+   * - DR2
+     - fatal
+     - A non-overlap gap at the bottom plates turns the PMOS pair on from vout into the idle plate
+       and wastes charge every half period.
+     - Both plates of a cell are driven from one phase through a cross-coupled inverter pair, with
+       no dead time inside the cell.
+     - bench/cell_pm.sp prints the charge returned from vout per period: 0.31 pC per period at tt, 0.20 pC at ss_cold and 0.43 pC at ff_hot, about 1% of the charge moved per period (row dr2_charge_back).
+   * - DR3
+     - serious
+     - At vsa 1.3 to 1.5 V, ss, -40 C the clock level shifter and drivers on vsa have about 0.1 V of
+       PMOS overdrive and the edges slow down.
+     - Clock level shifter on max(vsa, vdd), tapered chain on vsa sized for 1.5 V at ss_cold.
+     - sm_current at ss_cold in signoff/isslightpump.toml. The crossing at Voc 1.3 V, ss, -40 C is
+       not run yet.
+   * - DR4
+     - serious
+     - A mode change between windows with the old enables back before the strobe, and a window that
+       ends during trim.
+     - rcp_decode clears decided at the first clk after smp rises, loads the mode registers one clk
+       after the strobe and sets decided one clk later, so that the enables only ever turn on from
+       all-off. The strobe is gated by ready, and the mode comparators run on clk only while the
+       trim is active.
+     - The two-window serial-to-parallel run and the run with smp high across the trim are not
+       built yet (pending).
+   * - DR5
+     - serious
+     - A window at Voc 4.0 V after parallel pumping lets vsa rise past the floating vin and forward
+       biases the wells of S_in and S_out.
+     - Bulk selectors on S_in and S_ser, both plates parked low while the pump is stopped, deep
+       n-well on vh.
+     - The window run at Voc 4.0 V and vbat 2.75 V is not built yet (pending).
+   * - DR6
+     - serious
+     - At Isc 0.1 mA the array capacitor does not regain Voc within the window, so the mode drifts
+       to a higher gain.
+     - Array capacitor of 470 pF in every bench. The error is towards a higher gain.
+     - The two-window run at Isc 0.25 and 0.1 mA is not built yet (pending).
+   * - DR7
+     - serious
+     - The whole-circuit runs and the charge-stop bisection exceed the CI time budget.
+     - Divider strings of a few long segments. charge_stop and offset run the trim and the
+       bisection in one transient with the codes held. The charge-stop comparator strobes on rising
+       edges only.
+     - CPU per bench at tt in README.md. pump_pm at ss_cold is timed by the CI run.
+   * - DR8
+     - serious
+     - A charge-stop centre at 4.225 V lets the top mismatch sample reach about 4.252 V.
+     - Centred at 4.220 V with the trim code forced to its ideal value, battery string of 20,445 um2.
+     - charge_stop and charge_stop_mismatch.
+   * - DR9
+     - minor
+     - The controller current table left out the trim DACs and counted a 10 MHz strobe.
+     - Strobe on rising edges only, table corrected.
+     - controller_current.
+   * - DR10
+     - minor
+     - The serial row of the budget was no operating point.
+     - The row is set by the per-cell ceiling.
+     - sm_current. The model bench's vsa sweep waits for the model (pending).
+   * - SR1
+     - serious
+     - At ratio 0.75 the top plates swing beyond vout and vin, where the drain junctions of the
+       pairs are emitters of parasitic bipolars that the MOS models do not contain, so ibat_ua can
+       read high.
+     - The PMOS pair (120 um) is three times the NMOS pair (40 um), so that the top plate stays near vout during the transfer. The deep n-well is on vh, not on vin. Rows sr1_top_plate_over and sr1_top_plate_under hold both excursions below 0.4 V in steady pumping.
+     - bench/cell_pm.sp prints the largest top-plate excursion above vout and below vin:
+       0.18 V above vout and 0.14 V below vin at tt in steady pumping. At the first edge of a burst with vsa at Voc 3.94 V the excursion above vout reaches 1.04 V (one-cell run), which still forward biases the drain junction, so the case stays open. The kit's bipolars are not added to the cell yet (pending).
+   * - SR2
+     - serious
+     - The pump rows are judged on the schematic cell, while the requirements hold them on the
+       extracted layout.
+     - Not built yet. Once the drawn cell exists it takes its layout key in
+       signoff/isslightpump.toml, so that every pump bench simulates the extracted cell.
+     - Pending until the drawn cell lands.

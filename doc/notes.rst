@@ -1,0 +1,86 @@
+Design notes
+============
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix that was kept.
+Figures come from schematic simulations at the corner named.
+
+Bias and reset
+--------------
+
+Start-up pull-up never released
+   The start-up pull-up of rcp_bias was a long PMOS with its gate on vss. It drew 540 nA, held the
+   core away from its resistor-defined point and never turned off. The pull-up now has its gate on
+   nbias and is two l = 20 um devices in series, so it turns off once the core conducts.
+
+Slow bias settling that was not real
+   With the default integration method the probe currents of the startup bench alternated by
+   about 20% between time points at ss_cold, which read as slow settling. The benches of the bias
+   use Gear integration and a 10 ns maximum step.
+
+Bias overshoot at start-up
+   With 0.8 pF on each bias line the currents overshot about seven times at start-up and took
+   3 to 4 us to settle. The line capacitors are 0.2 pF, and the bias alone settles in 0.9 to 1.5 us.
+
+Reset trip point tied to the bias
+   The first rcp_por compared a resistor current with the bias current, so its trip point spread
+   widely over corners. Below about 1.4 V at ss_cold the bias core stops regulating, and a dip to
+   1.2 V went unseen. The trip now comes from a resistor divider onto an NMOS gate, and the bias
+   only sets the release delay.
+
+Reset output at low supply
+   Standard-threshold PMOS (about 1.17 V at ss, -40 C) cannot hold rst_n low while vdd is below
+   about 1 V. With low-threshold PMOS in the reference and the output inverter, rst_n peaks at
+   0.44 V during the 1 us ramp at ss_cold instead of 0.53 V.
+
+Reset release delay
+   The bias overshoot shortened the release delay to 0.5 us. The delay capacitor grew from 8 x 8 um
+   to 12 x 12 um.
+
+Buffer input range
+   A standard-threshold PMOS input pair of rcp_buf could not accept 0.7 V at ss_cold. The pair is
+   low-threshold, with a low-threshold NMOS mirror, so that it stays saturated with 0.2 V at the
+   input at ff_hot.
+
+Doubler cell
+------------
+
+Bulk-selector wells charged by vin spikes
+   With only the two cross-coupled PMOS of the bulk selector, the wells of S_in and S_ser followed
+   the peaks of vin and sat near 3.1 V with vsa at 2.5 V. The body effect of S_in then moved the
+   operating point by about 15% from run to run. A third PMOS, gated by the switch gate, ties the
+   well to the source while the switch is on, and the well now sits 15 mV above vsa.
+
+Floating doubler nodes without a DC path
+   With every switch off, vin, vout and the top plates have no DC path, and the operating point
+   landed in junction breakdown with vin near -11 V. Weak 0.42/4 um devices now hold vin and vout
+   near vsa and the top plates near vin until the cell is released by rst_n.
+
+Transient stall at every sharp edge
+   The kit's deep n-well diode models (parasitic pw2dn and ps2dn) stopped ngspice with "timestep too
+   small" at the first plate edge with vsa at 3.94 V, and at the release of rst_n with a short
+   maximum step. Without them the same cell bench runs in about 1 s. The deep n-well junctions are
+   left out of the schematic, and the junction margins are read from the node voltages instead
+   (sr1_top_plate_over and sr1_top_plate_under).
+
+Clock level shifter rail
+   The plan put the clock level shifter on max(vsa, vdd) from a two-PMOS selector. Such a selector
+   conducts only when its two rails differ by more than the PMOS threshold (1.0 to 1.2 V), so over
+   most of the operating range of vsa its output sits a diode drop below the higher rail. The
+   shifter runs on vsa instead, with a latch of 2 um PMOS and 12 um NMOS that rises in about 5 ns at
+   vsa 1.3 V. Its operation at vsa 4 V with a 1.71 V input is not simulated yet.
+
+Rail selector dead zone
+   The same limit applies to the vh selector. While vsa and vbat lie within a PMOS threshold of
+   each other, vh sits 0.45 to 0.7 V below the higher rail (3.52 to 3.76 V in the DR1 run), and an
+   off switch gate then has only about 0.45 V of margin. It is not fixed yet.
+
+Current through parked plates
+   With the plates parked and the switches of parallel mode on, the top plates settle near 3.3 V at
+   vsa 2.5 V and both pairs conduct weakly, so about 28 uA flows from vbat into vsa. It lasts only
+   while switches are on and the clock is stopped. It is not fixed yet.
+
+Measurement of small currents across a source resistor
+   Cell input currents read from a few millivolts across 10 Ohm varied from 240 to 433 uA between
+   runs, because the drop lay below the relative tolerance of the node voltages. The cell bench
+   reports the battery current only, and the pump benches take the array current from a zero-volt
+   source.

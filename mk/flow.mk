@@ -1,0 +1,4 @@
+.PHONY: flow
+
+flow:
+	@bash flow/run.sh

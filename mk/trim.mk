@@ -1,0 +1,9 @@
+TRIM_RTL := rtl/rcp_trim.sv rtl/rcp_trim_cosim.sv
+
+.PHONY: trim
+trim: build/trim/rcp_trim.vvp
+
+# compiled for ngspice d_cosim (simulation="ivlng")
+build/trim/rcp_trim.vvp: $(TRIM_RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -s rcp_trim_cosim -o $@ $(TRIM_RTL)
