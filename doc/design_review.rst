@@ -35,8 +35,8 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
      - At vsa 1.3 to 1.5 V, ss, -40 C the clock level shifter and drivers on vsa have about 0.1 V of
        PMOS overdrive and the edges slow down.
      - Clock level shifter on max(vsa, vdd), tapered chain on vsa sized for 1.5 V at ss_cold.
-     - sm_current at ss_cold in signoff/isslightpump.toml. The crossing at Voc 1.3 V, ss, -40 C is
-       not run yet.
+     - sm_current: 39.9 uA at ss_cold (41.1 uA at tt). The crossing at Voc 1.3 V, ss, -40 C is not
+       run yet (pending).
    * - DR4
      - serious
      - A mode change between windows with the old enables back before the strobe, and a window that
@@ -66,17 +66,19 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
      - Divider strings of a few long segments. charge_stop and offset run the trim and the
        bisection in one transient with the codes held. The charge-stop comparator strobes on rising
        edges only.
-     - CPU per bench at tt in README.md. pump_pm at ss_cold is timed by the CI run.
+     - CPU per bench at tt in README.md. A whole-circuit run takes about 24 CPU-minutes at tt,
+       above the 10 minutes of the plan, so the case stays open (pending).
    * - DR8
      - serious
      - A charge-stop centre at 4.225 V lets the top mismatch sample reach about 4.252 V.
      - Centred at 4.220 V with the trim code forced to its ideal value, battery string of 20,445 um2.
-     - charge_stop and charge_stop_mismatch.
+     - charge_stop: 4.229 V at tt, 4.235 V at ss_cold, 4.214 V at ff_hot. charge_stop_mismatch:
+       4.204 to 4.235 V over 20 samples.
    * - DR9
      - minor
      - The controller current table left out the trim DACs and counted a 10 MHz strobe.
      - Strobe on rising edges only, table corrected.
-     - controller_current.
+     - controller_current: 12.5 uA at tt.
    * - DR10
      - minor
      - The serial row of the budget was no operating point.

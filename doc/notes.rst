@@ -84,3 +84,65 @@ Measurement of small currents across a source resistor
    runs, because the drop lay below the relative tolerance of the node voltages. The cell bench
    reports the battery current only, and the pump benches take the array current from a zero-volt
    source.
+
+Comparator and trim
+-------------------
+
+Co-simulation runs once a process
+   The Icarus engine behind d_cosim keeps global state, so a second transient after reset in the
+   same ngspice process stops with "This VVP simulation has already run" and hangs. A conditional
+   netlist does not help, because any .if makes ngspice evaluate every model at parse time and the
+   kit's capacitor models then miss about 45 parameters. charge_stop and offset therefore run the
+   trim and the bisection in one transient, with stop, alter and resume, and the charge-stop bench
+   stops the clock while the divider settles after each step.
+
+Trim DAC step
+   The first DAC units did not scale with length (one 1/16 um unit gave 47 nA instead of 31 nA) and
+   hardly scaled with width below 1 um, so the steps came out at 9.2 mV and then 5.2 mV. Each unit is
+   now two 1/16 um devices in series, with fingers for the binary weights.
+
+Redirection in control scripts
+   In ngspice control scripts a ">" in a let line is taken as output redirection, which silently
+   wrote files named after the threshold and broke the bisection. The scripts use gt, ge and lt.
+
+Trim takes 13 cycles
+   The two-stage release synchroniser and the start cycle add three clk cycles to the five steps of
+   two cycles, so ready rises 13 cycles (2.6 us) after rst_n, and cal is high for the last ten.
+
+Logic testbench
+   Icarus 13 returns 1 from $isunknown for a concatenation or a function call, which made every model
+   comparator decide at random. The testbench uses its own reduction-XOR check instead.
+
+Timing report crash
+   Each find_timing_paths call in OpenROAD frees the path ends of the one before, and reading a
+   property of an old one crashed the tool. The report script reads each path's figures at once.
+
+Comparator decisions that followed history
+   The first rcp_cmp had a preamp gain of about 2.5 and a NOR set-reset latch that loaded the two
+   StrongARM outputs unevenly, depending on the state it held. That imbalance outweighed the
+   signal, so decisions followed the previous result. Inverters now isolate the StrongARM from a
+   NAND set-reset latch, and a two-stage preamp gives a gain of about 15.
+
+Comparator decisions that followed the time step
+   ngspice took 0.3 to 1 ns steps across a regeneration of tens of picoseconds, and with 10 to 15 mV
+   at the latch input it landed in the wrong state or stalled at the metastable point. Kickback
+   from the input pair in triode also reversed the imbalance. With gain before the latch and a
+   regular-threshold cross pair at l = 0.5 um, which integrates longer before it regenerates, the
+   code 15 and 16 thresholds lie 3.75 mV apart at tt and the decision is monotonic at the benches'
+   step settings, within 0.03 mV of a run with a 20 ps maximum step.
+
+First-stage gain lost to the trim current
+   The trim DAC adds about 0.8 of the pair current to the preamp loads, and the first-stage gain
+   fell to 1.3 to 2. The cross-coupled load ratio was raised and the second stage added.
+
+Slow latch at ss_cold
+   A regular-threshold StrongARM input pair driven from about 0.6 V took 20 to 25 ns to decide at
+   ss_cold. A low-threshold pair decides in at most 5.5 ns with 1 mV of overdrive.
+
+Model length limit
+   pfet_01v8 has no model bin above l = 20 um ("could not find a valid modelname" at l = 27 um), so
+   the DAC units are two 20 um devices in series.
+
+Trim still running when the codes were read
+   At ss_cold rst_n is released at 5.2 us and ready rises at 7.7 us, so a bench that read the codes
+   at 7 us caught the search midway. offset and charge_stop wait for ready in 0.5 us steps.

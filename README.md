@@ -32,28 +32,34 @@ self-reconfiguration for small-scale solar energy harvesting" (IEICE Electronics
 
 ## Results
 
-Schematic simulations at the typical corner (tt, 1.8 V, 27 C), from `signoff sim signoff/isslightpump.toml BENCH --corner tt`.
-The corner and mismatch figures are in the report of `signoff run`, and every row not met is listed in `signoff/pending`.
+Schematic simulations from `signoff run signoff/isslightpump.toml`, at tt (1.8 V, 27 C), ss_cold (ss,
+1.71 V, -40 C) and ff_hot (ff, 1.89 V, 85 C). Mismatch rows are 20 samples with fixed seeds at tt. No
+figure comes from an extracted layout yet, and the real-number model is not built yet.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| battery current, ratio 0.75, Isc 1 mA, into 4.2 V | 445.6 uA | at least 300 uA | pump_pm, schematic |
-| mode chosen at ratio 0.75 | parallel (gain 2) | gain 2 | pump_pm, schematic |
-| controller current | 12.5 uA | at most 20 uA | pump_pm, schematic |
-| pump efficiency at ratio 0.75 | 79.5% | | pump_pm, schematic |
-| array voltage while pumping at ratio 0.75 | 2.36 V | | pump_pm, schematic |
-| charge-stop threshold | 4.229 V | 4.15 to 4.25 V | charge_stop, schematic |
-| largest comparator offset after trim | 1.9 mV | at most 10 mV | offset, schematic |
-| sample buffer phase margin (A1, A2) | 74.2 deg, 83.8 deg | at least 60 deg | sh_loop, schematic |
-| bias settled and reset released after the supply ramp | 2.6 us | at most 10 us | startup, schematic |
-| battery current with vdd absent | 0.015 uA | at most 1 uA | dr1_novdd, schematic |
+| figure | tt | ss_cold | ff_hot | limit | bench |
+|---|---|---|---|---|---|
+| battery current at ratio 0.75, Isc 1 mA, into 4.2 V | 445.6 uA | 448.1 uA | 443.2 uA | at least 300 uA | pump_pm |
+| battery current at ratio 0.56, Isc 0.5 mA | 144.8 uA | 146.1 uA | 143.1 uA | at least 100 uA | pump_spm |
+| battery current at ratio 0.32, Isc 0.25 mA | 41.1 uA | 39.9 uA | SM_FF | at least 30 uA | pump_sm |
+| mode chosen at ratios 0.75, 0.56, 0.32 (gain) | 2, 3, 5 | 2, 3, 5 | 2, 3, SM_FF_MODE | 2, 3, 5 | pump_pm, pump_spm, pump_sm |
+| controller current | 12.5 uA | 9.8 uA | 17.6 uA | at most 20 uA at tt | pump_pm |
+| pump efficiency at ratio 0.75 | 79.5% | 81.1% | 77.8% | | pump_pm |
+| array voltage while pumping at ratio 0.75 | 2.36 V | 2.32 V | 2.39 V | | pump_pm |
+| charge-stop threshold | 4.229 V | 4.235 V | 4.214 V | 4.15 to 4.25 V | charge_stop |
+| charge-stop threshold, 20 mismatch samples | 4.204 to 4.235 V | | | 4.15 to 4.25 V | charge_stop |
+| largest comparator offset after trim, 20 samples | 2.64 mV | | | at most 10 mV | offset |
+| sample buffer phase margin (A1, A2) | 74.2, 83.8 deg | 75.2, 84.5 deg | 72.4, 82.7 deg | at least 60 deg | sh_loop |
+| bias settled and reset released after the supply ramp | 2.6 us | 3.2 us | 2.1 us | at most 10 us | startup |
+| battery current with vdd absent | 0.015 uA | 0.005 uA | 0.013 uA | at most 1 uA | dr1_novdd |
+| charge returned from vout per period, one cell | 0.31 pC | 0.20 pC | 0.43 pC | at most 1 pC | cell_pm |
 
-The serial-parallel and serial rows (pump_spm, pump_sm) are run by `signoff run` and listed in
-`signoff/pending` where they miss.
+The trim logic passes its self-checking testbench (562 checks in 62 cases) and its reset test, and its
+OpenROAD flow routes with no violation, with 137.4 ns setup and 0.95 ns hold slack at the slow corner and
+139.1 ns and 0.11 ns at the fast one, after a 5% derate at a 200 ns clock.
 
-CPU time of one run at tt, one thread: pump_pm 24 min, charge_stop 50 s, offset 53 s, cell_pm 22 s,
-startup 12 s, dr1_novdd 4 s, sh_loop 2 s, the trim logic testbenches under 1 s and the OpenROAD flow of
-the trim logic about 90 s.
+CPU time of one run at tt, one thread: pump_pm, pump_spm and pump_sm about 24 min each, charge_stop
+50 s, offset 53 s, cell_pm 22 s, startup 12 s, dr1_novdd 4 s, sh_loop 2 s, the logic testbenches under
+1 s and the flow about 90 s. The whole `signoff run` takes CI_MINUTES minutes on 8 cores.
 
 ## Use
 
