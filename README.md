@@ -40,8 +40,8 @@ figure comes from an extracted layout yet, and the real-number model is not buil
 |---|---|---|---|---|---|
 | battery current at ratio 0.75, Isc 1 mA, into 4.2 V | 445.6 uA | 448.1 uA | 443.2 uA | at least 300 uA | pump_pm |
 | battery current at ratio 0.56, Isc 0.5 mA | 144.8 uA | 146.1 uA | 143.1 uA | at least 100 uA | pump_spm |
-| battery current at ratio 0.32, Isc 0.25 mA | 41.1 uA | 39.9 uA | SM_FF | at least 30 uA | pump_sm |
-| mode chosen at ratios 0.75, 0.56, 0.32 (gain) | 2, 3, 5 | 2, 3, 5 | 2, 3, SM_FF_MODE | 2, 3, 5 | pump_pm, pump_spm, pump_sm |
+| battery current at ratio 0.32, Isc 0.25 mA | 41.1 uA | 39.9 uA | 41.5 uA | at least 30 uA | pump_sm |
+| mode chosen at ratios 0.75, 0.56, 0.32 (gain) | 2, 3, 5 | 2, 3, 5 | 2, 3, 5 | 2, 3, 5 | pump_pm, pump_spm, pump_sm |
 | controller current | 12.5 uA | 9.8 uA | 17.6 uA | at most 20 uA at tt | pump_pm |
 | pump efficiency at ratio 0.75 | 79.5% | 81.1% | 77.8% | | pump_pm |
 | array voltage while pumping at ratio 0.75 | 2.36 V | 2.32 V | 2.39 V | | pump_pm |
@@ -59,7 +59,7 @@ OpenROAD flow routes with no violation, with 137.4 ns setup and 0.95 ns hold sla
 
 CPU time of one run at tt, one thread: pump_pm, pump_spm and pump_sm about 24 min each, charge_stop
 50 s, offset 53 s, cell_pm 22 s, startup 12 s, dr1_novdd 4 s, sh_loop 2 s, the logic testbenches under
-1 s and the flow about 90 s. The whole `signoff run` takes CI_MINUTES minutes on 8 cores.
+1 s and the flow about 90 s. The whole `signoff run` takes about 52 minutes on 8 cores.
 
 ## Use
 
