@@ -22,7 +22,7 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
      - Every switch gate in rcp_cell is pulled to vh from the vh side by a latch that only a
        level-shifted rst_n can release. A long PMOS stack with its gates on vdd holds the latch
        while vdd is absent.
-     - bench/dr1_novdd.sp (vdd at 0 for 20 us, array at Voc 3.94 V): the largest battery current is 0.015 uA at tt, 0.005 uA at ss_cold and 0.013 uA at ff_hot (row dr1_battery_leak, limit 1 uA).
+     - bench/dr1_novdd.sp (vdd at 0 for 20 us, array at Voc 3.94 V): the largest battery current is 0.015 uA at tt, 0.004 uA at ss_cold and 0.36 uA at ff_hot (row dr1_battery_leak, limit 1 uA).
    * - DR2
      - fatal
      - A non-overlap gap at the bottom plates turns the PMOS pair on from vout into the idle plate

@@ -50,7 +50,7 @@ figure comes from an extracted layout yet, and the real-number model is not buil
 | largest comparator offset after trim, 20 samples | 2.64 mV | | | at most 10 mV | offset |
 | sample buffer phase margin (A1, A2) | 74.2, 83.8 deg | 75.2, 84.5 deg | 72.4, 82.7 deg | at least 60 deg | sh_loop |
 | bias settled and reset released after the supply ramp | 2.6 us | 3.2 us | 2.1 us | at most 10 us | startup |
-| battery current with vdd absent | 0.015 uA | 0.005 uA | 0.013 uA | at most 1 uA | dr1_novdd |
+| battery current with vdd absent, largest | 0.015 uA | 0.004 uA | 0.36 uA | at most 1 uA | dr1_novdd |
 | charge returned from vout per period, one cell | 0.31 pC | 0.20 pC | 0.43 pC | at most 1 pC | cell_pm |
 
 The trim logic passes its self-checking testbench (562 checks in 62 cases) and its reset test, and its
