@@ -1,5 +1,5 @@
-rcp_cell in parallel mode, vsa 2.5 V into a 4.2 V battery
-.param vsa_v=2.5 vbat_v=4.2
+rcp_cell in parallel mode, vsa 2.36 V into a 4.2 V battery
+.param vsa_v=2.36 vbat_v=4.2
 
 * supplies and battery
 vvdd vdd_src 0 pwl(0 0 0.5u {vdd})
@@ -10,6 +10,7 @@ csa vsa 0 10n
 vbat vbat_src 0 {vbat_v}
 rbat vbat_src vbat 1
 cbat vbat 0 100n
+vpin vbat vbat_cell 0
 
 * logic inputs through kit cells
 vck ck0 0 pulse(0 {vdd} 1u 1n 1n 99n 200n)
@@ -24,11 +25,10 @@ xen1 hi 0 0 vdd vdd en_in sky130_fd_sc_hd__buf_1
 xen2 hi 0 0 vdd vdd en_ser sky130_fd_sc_hd__buf_1
 xen3 hi 0 0 vdd vdd en_out sky130_fd_sc_hd__buf_1
 
-xcell vsa vsa vbat vout phase park en_in en_ser en_out rst_n vdd 0 rcp_cell
+xcell vsa vsa vbat_cell vout phase park en_in en_ser en_out rst_n vdd 0 rcp_cell
 
-.save i(vbat) v(xcell.win) v(vsa) v(vbat) v(vout) v(xcell.t1) v(xcell.t2) v(xcell.b1) v(xcell.b2) v(xcell.vin)
-.save @m.xcell.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcell.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-* Pair currents are pulses of about 1 ns, so the step is held short to integrate them.
+.save i(vbat) i(vpin) v(xcell.win) v(vsa) v(vbat) v(vout) v(xcell.t1) v(xcell.t2) v(xcell.b1) v(xcell.b2) v(xcell.vin)
+* Pin currents are pulses of about 1 ns, so the step is held short to integrate them.
 .tran 0.2n 5u
 
 .control
@@ -37,10 +37,8 @@ set to=5u
 run
 meas tran ibat_avg avg i(vbat) from=$from to=$to
 
-* pair current, signed by the voltage across each device
-let ip1 = @m.xcell.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
-let ip2 = @m.xcell.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-let back = ip1 * (v(vout) gt v(xcell.t1)) + ip2 * (v(vout) gt v(xcell.t2))
+* charge drawn back from the battery pin, the pin source points into the cell
+let back = i(vpin) * (i(vpin) gt 0)
 meas tran qback integ back from=$from to=$to
 
 * junction margins at the top plates

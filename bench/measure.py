@@ -74,11 +74,33 @@ def mode_gain(decided, mode1, mode0):
     return 5
 
 
-def whole_circuit(table, start, stop, at, supply):
+def top_plate_over(table, start, stop, cells=4):
+    """Largest excursion of a top plate above its cell's vout over the pump, within [start, stop]."""
     time = column(table, "time")
-    decided = logic_level(time, column(table, "v(xtop.xctrl.decided)"), at, supply)
-    mode1 = logic_level(time, column(table, "v(mode1)"), at, supply)
-    mode0 = logic_level(time, column(table, "v(mode0)"), at, supply)
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    worst = []
+    for index in range(cells):
+        vout = column(table, f"v(xtop.xpump.vout{index})")[inside]
+        plates = [column(table, f"v(xtop.xpump.xcell{index}.{plate})")[inside] for plate in ("t1", "t2")]
+        worst.append(float(np.max(np.maximum(*plates) - vout)))
+    return max(worst)
+
+
+# bench/whole.inc: one window from 5.5 to 15.5 us, decision by 16.5 us, pumping to 46 us
+WHOLE = {"window": (5.5e-6, 15.5e-6), "decided_at": 20e-6, "average": (26e-6, 46e-6)}
+
+
+def whole_circuit(table, supply):
+    time = column(table, "time")
+    start, stop = WHOLE["average"]
+    at = WHOLE["decided_at"]
+    decided = column(table, "v(xtop.xctrl.decided)")
+    mode1 = column(table, "v(mode1)")
+    mode0 = column(table, "v(mode0)")
+    gain = mode_gain(logic_level(time, decided, at, supply), logic_level(time, mode1, at, supply),
+                     logic_level(time, mode0, at, supply))
 
     ibat = column(table, "i(vbatoc)")
     iarray = column(table, "i(varr)")
@@ -92,24 +114,232 @@ def whole_circuit(table, start, stop, at, supply):
     # supply current comes out of the source, so its branch current is negative
     controller = average(time, column(table, "i(vsense)"), start, stop) - average(
         time, column(table, "i(vvdd)"), start, stop)
+
+    # the pin source points into the IP
+    window = (time >= WHOLE["window"][0]) & (time <= WHOLE["window"][1])
     return {
-        "mode_gain": mode_gain(decided, mode1, mode0),
+        "mode_gain": gain,
         "ibat_ua": 1e6 * average(time, ibat, start, stop),
         "ictl_ua": 1e6 * controller,
         "eff_pct": 100 * battery_power / array_power,
         "vsa_v": average(time, vsa, start, stop),
+        "decided_edges": count_edges(time, decided, supply, time[0], time[-1]),
+        "mode1_edges": count_edges(time, mode1, supply, time[0], time[-1]),
+        "mode0_edges": count_edges(time, mode0, supply, time[0], time[-1]),
+        "irev_window_ua": 1e6 * float(np.max(column(table, "i(vpin)")[window])),
+        "top_over_v": top_plate_over(table, start, stop),
     }
 
 
+def count_edges(time, value, supply, start, stop):
+    """Logic edges of a 1.8 V signal within [start, stop], with a hysteresis from 20% to 80%."""
+    if stop <= start:
+        raise MeasureError("empty interval for edges")
+    inside = (time >= start) & (time <= stop)
+    levels = value[inside]
+    if levels.size < 2:
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    high = levels[0] > 0.5 * supply
+    edges = 0
+    for level in levels[1:]:
+        if high and level < 0.2 * supply:
+            high = False
+            edges += 1
+        elif not high and level > 0.8 * supply:
+            high = True
+            edges += 1
+    return edges
+
+
+def first_rise(time, value, supply, after=None):
+    """Instant at which a 1.8 V signal first rises through half the supply, from low at the
+    start of the run or at the instant after."""
+    if after is not None:
+        keep = time >= after
+        time, value = time[keep], value[keep]
+    above = np.nonzero(value > 0.5 * supply)[0]
+    if above.size == 0:
+        raise MeasureError("signal never rises")
+    index = above[0]
+    if index == 0:
+        raise MeasureError("signal is high from the start")
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = value[index - 1], value[index]
+    return float(t0 + (0.5 * supply - v0) * (t1 - t0) / (v1 - v0))
+
+
+def cumulative(time, value):
+    """Running trapezoidal integral of a waveform on the simulator's uneven steps."""
+    return np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+
+
+def largest_average(time, charge, width, start, stop):
+    """Largest average current over any interval of the given width inside [start, stop], from a
+    running charge; it passes over the short gate-charge pulses and keeps a path that conducts."""
+    if stop - start < width:
+        raise MeasureError("interval shorter than the averaging width")
+    ends = (time >= start + width) & (time <= stop)
+    if not ends.any():
+        raise MeasureError(f"no samples from {start + width:g} to {stop:g} s")
+    before = np.interp(time[ends] - width, time, charge)
+    return float(np.max((charge[ends] - before) / width))
+
+
+# array.inc and array_step.inc: array capacitor at vsa
+C_IN = 470e-12
+
+
+def reverse_currents(table, start, stop, width=50e-9):
+    """Largest currents from the battery pin into the IP and from the IP into vsa within
+    [start, stop]: the raw peak at the battery pin and both averaged over the width."""
+    time = column(table, "time")
+    into_ip = column(table, "i(vpin)")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    # what leaves the IP at vsa is what charges C_IN beyond the array's own current
+    to_vsa = C_IN * column(table, "v(vsa)") - cumulative(time, column(table, "i(varr)"))
+    return {
+        "ibat_rev_peak_ua": 1e6 * float(np.max(into_ip[inside])),
+        "ibat_rev_avg_ua": 1e6 * largest_average(time, cumulative(time, into_ip), width, start, stop),
+        "ivsa_rev_avg_ua": 1e6 * largest_average(time, to_vsa, width, start, stop),
+    }
+
+
+CELL_NODES = ("vin", "win", "wser", "t1", "t2", "vh", "gin", "gser", "gout")
+
+
+def forward_bias(table, start, stop, cells=4):
+    """Largest forward bias of each kind of well junction in the pump, over its cells, within
+    [start, stop]; returns {kind: (volts, cell)}."""
+    time = column(table, "time")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+
+    def node(name):
+        return column(table, f"v({name})")[inside]
+
+    vsa = node("vsa")
+    vbat = node("vbat")
+    worst = {}
+    for index in range(cells):
+        cell = {name: node(f"xtop.xpump.xcell{index}.{name}") for name in CELL_NODES}
+        vout = node(f"xtop.xpump.vout{index}")
+        vprev = vsa if index == 0 else node(f"xtop.xpump.vout{index - 1}")
+        bias = {
+            "s_in": np.maximum(vsa, cell["vin"]) - cell["win"],
+            "s_ser": np.maximum(vprev, cell["vin"]) - cell["wser"],
+            "s_out": vout - vbat,
+            "pair_p": np.maximum(cell["t1"], cell["t2"]) - vout,
+            "pair_n": cell["vin"] - np.minimum(cell["t1"], cell["t2"]),
+            "dnw": cell["vin"] - cell["vh"],
+            "vh_well": np.max([vsa, vbat, cell["gin"], cell["gser"], cell["gout"]], axis=0) - cell["vh"],
+        }
+        for kind, values in bias.items():
+            value = float(values.max())
+            if kind not in worst or value > worst[kind][0]:
+                worst[kind] = (value, index)
+    return worst
+
+
+def switch_junctions(worst):
+    """Largest forward bias of the switch, pair and deep n-well junctions, leaving out the wells on
+    vh, whose selector is judged on its own."""
+    return max(value for kind, (value, _) in worst.items() if kind != "vh_well")
+
+
+def trim_windows(table, supply):
+    """Windows that end inside the trim or span the rise of ready: nothing may latch before ready."""
+    time = column(table, "time")
+    decided = column(table, "v(xtop.xctrl.decided)")
+    mode1 = column(table, "v(mode1)")
+    mode0 = column(table, "v(mode0)")
+    ready_at = first_rise(time, column(table, "v(ready)"), supply)
+    early = sum(count_edges(time, signal, supply, time[0], ready_at) for signal in (decided, mode1, mode0))
+    end = time[-1] - 0.1e-6
+    return {
+        "ready_us": 1e6 * ready_at,
+        "edges_before_ready": early,
+        "decided_edges": count_edges(time, decided, supply, time[0], time[-1]),
+        "mode_gain": mode_gain(logic_level(time, decided, end, supply), logic_level(time, mode1, end, supply),
+                               logic_level(time, mode0, end, supply)),
+    } | reverse_currents(table, time[0], first_rise(time, decided, supply) + 150e-9)
+
+
+# bench/two_windows.inc: windows from 5.5 to 15.5 us and from 24 to 34 us, run to 42 us
+TWO_WINDOWS = {"first": (5.5e-6, 15.5e-6, 17.5e-6, 23.5e-6), "second": (24e-6, 34e-6, 36e-6, 41.9e-6)}
+
+
+def two_windows(table, supply):
+    """Mode, sample and battery current after each of two windows, the sequence edges, the peak
+    current from the battery into the IP after the first pumping interval, and well forward bias."""
+    time = column(table, "time")
+    decided = column(table, "v(xtop.xctrl.decided)")
+    mode1 = column(table, "v(mode1)")
+    mode0 = column(table, "v(mode0)")
+    vkh = column(table, "v(xtop.xctrl.vkh)")
+    # the pin source points into the IP, so charging current is negative
+    charge = -column(table, "i(vpin)")
+    figures = {}
+    for name, (_, window_end, pump_start, pump_stop) in TWO_WINDOWS.items():
+        figures[f"gain_{name}"] = mode_gain(logic_level(time, decided, pump_stop, supply),
+                                            logic_level(time, mode1, pump_stop, supply),
+                                            logic_level(time, mode0, pump_stop, supply))
+        figures[f"vkh_{name}_v"] = float(np.interp(window_end, time, vkh))
+        figures[f"ibat_{name}_ua"] = 1e6 * average(time, charge, pump_start, pump_stop)
+    figures["decided_edges"] = count_edges(time, decided, supply, time[0], time[-1])
+    figures["mode1_edges"] = count_edges(time, mode1, supply, time[0], time[-1])
+    figures["mode0_edges"] = count_edges(time, mode0, supply, time[0], time[-1])
+    second_start = TWO_WINDOWS["second"][0]
+    decision = first_rise(time, decided, supply, after=TWO_WINDOWS["second"][1])
+    figures.update(reverse_currents(table, second_start, decision + 150e-9))
+    for label, (start, stop) in (("window", (second_start, decision)), ("run", (3e-6, time[-1]))):
+        worst = forward_bias(table, start, stop)
+        for kind, (value, cell) in worst.items():
+            figures[f"fb_{kind}_{label}_v"] = value
+        figures[f"fb_max_{label}_v"] = switch_junctions(worst)
+    return figures
+
+
+def one_window(table, supply):
+    """Mode after a window that follows power-up and trim, and the forward bias of the pump's well
+    junctions from the start of the window to the decision."""
+    time = column(table, "time")
+    start, stop = WHOLE["window"]
+    end = time[-1] - 0.1e-6
+    decided = column(table, "v(xtop.xctrl.decided)")
+    figures = {
+        "mode_gain": mode_gain(logic_level(time, decided, end, supply),
+                               logic_level(time, column(table, "v(mode1)"), end, supply),
+                               logic_level(time, column(table, "v(mode0)"), end, supply)),
+        "decided_edges": count_edges(time, decided, supply, time[0], time[-1]),
+    }
+    decision = first_rise(time, decided, supply, after=stop)
+    worst = forward_bias(table, start, decision)
+    for kind, (value, _) in worst.items():
+        figures[f"fb_{kind}_v"] = value
+    figures["fb_max_v"] = switch_junctions(worst)
+    return figures
+
+
+KINDS = {
+    "whole": ("whole.txt", whole_circuit),
+    "trimwin": ("trimwin.txt", trim_windows),
+    "twowin": ("twowin.txt", two_windows),
+    "window": ("window.txt", one_window),
+}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] != "whole":
-        print("usage: measure.py whole", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in KINDS:
+        print(f"usage: measure.py {'|'.join(KINDS)}", file=sys.stderr)
         return 2
+    filename, measure = KINDS[argv[1]]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        table = read_table(os.path.join(folder, "whole.txt"))
-        figures = whole_circuit(table, start=26e-6, stop=46e-6, at=20e-6, supply=supply)
+        figures = measure(read_table(os.path.join(folder, filename)), supply)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
 whole charger at ratio 0.75, Isc 1 mA, into 4.2 V
-.param isc=1m voc=3.94
+.param isc=1m voc=3.94 vbat_v=4.2
 .include $ROOT/bench/whole.inc
 .end

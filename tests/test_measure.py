@@ -52,19 +52,31 @@ def test_mode_gain(decided, mode1, mode0, gain):
 
 def test_whole_circuit_case():
     table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
-    figures = measure.whole_circuit(table, start=26e-6, stop=46e-6, at=20e-6, supply=1.8)
+    figures = measure.whole_circuit(table, supply=1.8)
     assert figures["mode_gain"] == 3
     assert figures["ibat_ua"] == pytest.approx(300, rel=0.01)
     assert figures["ictl_ua"] == pytest.approx(10.5, rel=0.01)
     assert figures["eff_pct"] == pytest.approx(50.4, rel=0.01)
     assert figures["vsa_v"] == pytest.approx(2.5, rel=0.001)
+    assert (figures["decided_edges"], figures["mode1_edges"], figures["mode0_edges"]) == (1, 0, 1)
+    assert figures["irev_window_ua"] == pytest.approx(7, rel=0.01)
+    assert figures["top_over_v"] == pytest.approx(0.25, abs=0.005)
+
+
+def test_whole_circuit_flags_a_flipping_register():
+    table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
+    time = table["time"]
+    table["v(mode1)"] = np.where((time > 11e-6) & (time < 12e-6), 1.8, 0.0)
+    figures = measure.whole_circuit(table, supply=1.8)
+    assert figures["mode1_edges"] == 2
+    assert figures["mode_gain"] == 3
 
 
 def test_missing_column_fails():
     table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
     del table["i(vsense)"]
     with pytest.raises(measure.MeasureError):
-        measure.whole_circuit(table, start=26e-6, stop=46e-6, at=20e-6, supply=1.8)
+        measure.whole_circuit(table, supply=1.8)
 
 
 def test_garbled_file_fails():
@@ -94,3 +106,119 @@ def test_script_fails_without_data(tmp_path):
     result = run_script(str(tmp_path))
     assert result.returncode != 0
     assert "ibat_ua" not in result.stdout
+
+
+def test_count_edges_hysteresis():
+    time = np.linspace(0, 10, 1001)
+    # two full pulses, and a dip to 1.0 V that stays inside the hysteresis
+    value = np.where((time > 2) & (time < 3), 1.8, 0.0) + np.where((time > 6) & (time < 8), 1.8, 0.0)
+    value = np.where((time > 7) & (time < 7.2), 1.0, value)
+    assert measure.count_edges(time, value, 1.8, 0, 10) == 4
+    assert measure.count_edges(time, value, 1.8, 2.5, 10) == 3
+    assert measure.count_edges(time, value, 1.8, 4, 5) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.count_edges(time, value, 1.8, 11, 12)
+
+
+def test_first_rise():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.first_rise(time, np.array([0.0, 0.0, 1.8, 1.8]), 1.8) == pytest.approx(1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, np.zeros(4), 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, np.full(4, 1.8), 1.8)
+
+
+def pump_nodes(time, worst_cell, kind, bias):
+    """Pump nodes at a safe steady state, with one junction of one cell forward biased."""
+    flat = np.ones_like(time)
+    table = {"time": time, "v(vsa)": 2.5 * flat, "v(vbat)": 4.2 * flat}
+    for index in range(4):
+        cell = f"xtop.xpump.xcell{index}"
+        table[f"v(xtop.xpump.vout{index})"] = 4.0 * flat
+        for name, level in (("vin", 2.5), ("win", 2.6), ("wser", 4.1), ("t1", 3.0), ("t2", 3.0),
+                            ("vh", 4.3), ("gin", 4.2), ("gser", 4.2), ("gout", 4.2)):
+            table[f"v({cell}.{name})"] = level * flat
+    pulse = -0.2 + (bias + 0.2) * np.exp(-((time - 0.5) / 0.05) ** 2)
+    cell = f"xtop.xpump.xcell{worst_cell}"
+    if kind == "pair_p":
+        table[f"v({cell}.t2)"] = 4.0 + pulse
+    elif kind == "dnw":
+        table[f"v({cell}.vh)"] = 2.5 - pulse
+    elif kind == "s_out":
+        table[f"v(xtop.xpump.vout{worst_cell})"] = 4.2 + pulse
+    return table
+
+
+@pytest.mark.parametrize("worst_cell", [0, 3])
+@pytest.mark.parametrize("kind", ["pair_p", "dnw", "s_out"])
+def test_forward_bias_finds_cell_and_kind(worst_cell, kind):
+    time = np.linspace(0, 1, 2001)
+    worst = measure.forward_bias(pump_nodes(time, worst_cell, kind, 0.45), 0, 1)
+    assert worst[kind][0] == pytest.approx(0.45, abs=1e-3)
+    assert worst[kind][1] == worst_cell
+    # every other junction stays reverse biased, except those that share the moved node: the
+    # level-shifter wells on a sagging vh, and the next cell's series switch on a high vout
+    coupled = {kind, {"dnw": "vh_well", "s_out": "s_ser"}.get(kind, kind)}
+    if kind == "s_out" and worst_cell == 3:
+        coupled = {kind}
+    assert all(value < 0 for name, (value, _) in worst.items() if name not in coupled)
+    # outside the pulse nothing is forward biased
+    assert measure.forward_bias(pump_nodes(time, worst_cell, kind, 0.45), 0.8, 1)[kind][0] < 0
+
+
+def test_forward_bias_two_cells_both_orders():
+    time = np.linspace(0, 1, 2001)
+    for small, large in ((1, 2), (2, 1)):
+        table = pump_nodes(time, large, "pair_p", 0.3)
+        table[f"v(xtop.xpump.xcell{small}.t1)"] = 4.1 + 0 * time
+        value, cell = measure.forward_bias(table, 0, 1)["pair_p"]
+        assert (cell, round(value, 3)) == (large, 0.3)
+
+
+def test_forward_bias_missing_node():
+    time = np.linspace(0, 1, 11)
+    table = pump_nodes(time, 0, "dnw", 0.1)
+    del table["v(xtop.xpump.xcell2.wser)"]
+    with pytest.raises(measure.MeasureError):
+        measure.forward_bias(table, 0, 1)
+
+
+def test_largest_average_passes_short_pulses():
+    time = np.linspace(0, 1e-6, 100001)
+    # a 1 ns pulse of 2 mA (2 pC) and a 20 ns conduction of 1 mA later on
+    current = np.where((time > 100e-9) & (time < 101e-9), 2e-3, 0.0)
+    current += np.where((time > 500e-9) & (time < 520e-9), 1e-3, 0.0)
+    charge = measure.cumulative(time, current)
+    assert charge[-1] == pytest.approx(2e-12 + 20e-12, rel=1e-3)
+    assert measure.largest_average(time, charge, 50e-9, 0, 1e-6) == pytest.approx(0.4e-3, rel=1e-2)
+    assert measure.largest_average(time, charge, 50e-9, 0, 400e-9) == pytest.approx(40e-6, rel=1e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_average(time, charge, 50e-9, 0, 20e-9)
+
+
+def test_reverse_currents_signs():
+    time = np.linspace(0, 1e-6, 10001)
+    flat = np.zeros_like(time)
+    # 100 uA from the battery into the IP; vsa falls by 47 mV/us while the array gives 1 mA, so
+    # the IP draws 1.022 mA from vsa and sends nothing back
+    table = {"time": time, "i(vpin)": flat + 100e-6, "i(varr)": flat + 1e-3,
+             "v(vsa)": 2.5 - 0.047e6 * time}
+    figures = measure.reverse_currents(table, 0, 1e-6)
+    assert figures["ibat_rev_avg_ua"] == pytest.approx(100, rel=1e-3)
+    assert figures["ibat_rev_peak_ua"] == pytest.approx(100, rel=1e-3)
+    assert figures["ivsa_rev_avg_ua"] == pytest.approx(-1022.09, rel=1e-4)
+    # the array gives nothing while vsa rises by 2.13 V/us: 1 mA leaves the IP into vsa
+    table["i(varr)"] = flat
+    table["v(vsa)"] = 2.5 + 2.12766e6 * time
+    assert measure.reverse_currents(table, 0, 1e-6)["ivsa_rev_avg_ua"] == pytest.approx(1000, rel=1e-3)
+    del table["i(varr)"]
+    with pytest.raises(measure.MeasureError):
+        measure.reverse_currents(table, 0, 1e-6)
+
+
+def test_switch_junctions_leave_out_vh_wells():
+    worst = {"s_in": (0.1, 0), "pair_n": (0.25, 3), "vh_well": (0.9, 1)}
+    assert measure.switch_junctions(worst) == 0.25
+    worst["s_out"] = (0.31, 2)
+    assert measure.switch_junctions(worst) == 0.31

@@ -1,0 +1,4 @@
+whole charger at Voc 4.0 V, Isc 1 mA, into 4.2 V
+.param isc=1m voc=4.0 vbat_v=4.2
+.include $ROOT/bench/whole.inc
+.end
