@@ -1,34 +1,30 @@
 .subckt rcp_cell vsa vprev vbat vout phase park en_in en_ser en_out rst_n vdd vss
 
-* flying capacitors, bottom plate (c1) on the driver
-xc1_0 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_1 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_2 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_3 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_4 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_5 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_6 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_7 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_8 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_9 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_10 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1_11 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_0 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_1 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_2 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_3 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_4 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_5 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_6 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_7 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_8 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_9 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_10 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_11 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-cb1 b1 vss 250f $ bottom-plate estimate, m3 under 12 units plus straps
-cb2 b2 vss 250f $ bottom-plate estimate
-ct1 t1 vss 40f $ wire estimate
-ct2 t2 vss 40f $ wire estimate
+* flying capacitors of 12 units at the generator's 30 um limit, bottom plate (c1) on the driver
+xc1_0 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_1 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_2 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_3 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_4 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_5 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_6 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_7 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_8 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_9 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_10 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_11 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_0 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_1 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_2 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_3 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_4 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_5 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_6 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_7 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_8 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_9 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_10 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_11 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * doubler pair
 xmn1 t1 t2 vin vin sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81 $ about 100 ohm at 2.5 V gate drive, limits top-plate undershoot
@@ -36,10 +32,12 @@ xmn2 t2 t1 vin vin sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=
 xmp1 t1 t2 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd=241 ps=241 $ about 80 ohm at 2.5 V, keeps the top plate within 0.5 V of vout
 xmp2 t2 t1 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=60 as=60 pd=241 ps=241
 * Until release the floating nodes are discharged, so that they start from a defined state.
+* The top plates go to vin, inside the pair's p-well, so that a plate that falls later cannot
+* pull them below ground.
 xmdvin vin hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmdvout vout hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmdt1 t1 hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmdt2 t2 hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmdt1 t1 hold vin vin sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmdt2 t2 hold vin vin sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * clock level shifter
 xmphb phb phase vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,6 +54,7 @@ xmpk1 pa pab vsa vsa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 p
 xmpk2 pab pa vsa vsa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xmnk1 pa pkb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 xmnk2 pab park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+xmnk3 pab hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ parks from the release latch, with or without vdd
 
 * plate drive, park gating
 xmpy1a ny1 lab vsa vsa sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ stacked, 3 um equivalent
@@ -88,7 +87,6 @@ xmnb2 b2 z2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=2
 * rail selector
 xmph1 vh vbat vsa vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ static load only
 xmph2 vh vsa vbat vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-cvh vh vss 100f $ wire estimate
 
 * release from rst_n
 xmprb rstb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -97,11 +95,11 @@ xmpr1 hold relq vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd
 xmpr2 relq hold vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmnr1 hold rst_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xmnr2 relq rstb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* With vdd absent nothing drives the latch, so this long stack pulls hold to vh.
-* Its gates sit on vdd, which weakens it once vdd is up.
-xmpw1 nw1 vdd vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmpw2 nw2 vdd nw1 vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmpw3 hold vdd nw2 vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmnr3 relq hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ completes a hold that the stack starts without vdd
+* With vdd absent nothing drives the latch, so this stack pulls hold to vh. The diode ahead of
+* the vdd gate keeps it near threshold once vdd is up (13 nA at tt, 31 nA at ff_hot).
+xmpw1 nw1 nw1 vh vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpw2 hold vdd nw1 vh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmpri rel hold vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xmnri rel hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
@@ -150,6 +148,4 @@ xmngout1 gout eout ngout vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 
 xmngout2 ngout rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
 xmsout vbat gout vout vbat sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=75 as=75 pd=301 ps=301 $ keeps vout within 0.3 V of vbat at the transfer peak
 
-cvin vin vss 60f $ wire estimate
-cvout vout vss 60f $ wire estimate
 .ends

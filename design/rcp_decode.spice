@@ -17,17 +17,19 @@ xstrobe fall ready vss vss vdd vdd strobe sky130_fd_sc_hd__and2_1
 xmuxclk clkin strobe ready vss vss vdd vdd clk_mode_raw sky130_fd_sc_hd__mux2_1
 xbufcmp clk_mode_raw vss vss vdd vdd clk_mode sky130_fd_sc_hd__clkbuf_1
 
-* mode registers, loaded one clk after the strobe
-xmuxhi m1 cmp_hi strobe vss vss vdd vdd m1_next sky130_fd_sc_hd__mux2_1
-xmuxlo m0 cmp_lo strobe vss vss vdd vdd m0_next sky130_fd_sc_hd__mux2_1
-xreghi clkin m1_next rst_n vss vss vdd vdd m1 sky130_fd_sc_hd__dfrtp_1
-xreglo clkin m0_next rst_n vss vss vdd vdd m0 sky130_fd_sc_hd__dfrtp_1
+* mode registers, loaded one clk after the strobe through a clock gate, so that no other edge
+* reaches them
+xgatem clkin strobe vss vss vdd vdd clk_reg sky130_fd_sc_hd__dlclkp_1
+xreghi clk_reg cmp_hi rst_n vss vss vdd vdd m1 sky130_fd_sc_hd__dfrtp_1
+xreglo clk_reg cmp_lo rst_n vss vss vdd vdd m0 sky130_fd_sc_hd__dfrtp_1
 
-* decided rises one clk after the mode registers and clears in the next window, so enables only
-* ever turn on from all-off and never see the registers change
+* decided is set one clk after the mode registers and cleared at once when the next window is
+* synchronised, so enables only ever turn on from all-off and never see the registers change
 xregstb clkin strobe rst_n vss vss vdd vdd strobe_late sky130_fd_sc_hd__dfrtp_1
-xhold strobe_late d s1_n vss vss vdd vdd d_next sky130_fd_sc_hd__o21a_1
-xregdec clkin d_next rst_n vss vss vdd vdd d sky130_fd_sc_hd__dfrtp_1
+xgated clkin strobe_late vss vss vdd vdd clk_dec sky130_fd_sc_hd__dlclkp_1
+xclear rst_n s1_n vss vss vdd vdd dec_rst_n sky130_fd_sc_hd__and2_1
+xtie vss vss vdd vdd one zero sky130_fd_sc_hd__conb_1
+xregdec clk_dec one dec_rst_n vss vss vdd vdd d sky130_fd_sc_hd__dfrtp_1
 
 * mode table
 xgatea d m1 vss vss vdd vdd a sky130_fd_sc_hd__and2_1

@@ -74,6 +74,27 @@ Rail selector dead zone
    each other, vh sits 0.45 to 0.7 V below the higher rail (3.52 to 3.76 V in the DR1 run), and an
    off switch gate then has only about 0.45 V of margin. It is not fixed yet.
 
+Hold pull-up drew from the battery
+   The stack that holds the release latch without vdd had its three gates on vdd, so it stayed on
+   whenever vdd was up and fought the released latch with 190 to 260 nA a cell (tt, ss_cold and
+   ff_hot at vh 4.2 V, one-device operating points). Its upper device is now diode-connected, which
+   leaves 2 to 31 nA a cell once vdd is up and still 250 to 320 nA with vdd absent at vh 4.2 V.
+
+Hold left halfway after a fast supply loss
+   With the weaker stack, a 10 ns loss of vdd while pumping left hold at 2.2 to 2.7 V after 9 us,
+   with vh at 3.4 V. The inverter that makes rel then conducted from vh, vh sagged, S_out was no
+   longer fully off, and the cell drew 10 uA from the battery. An NMOS from relq to vss with its gate
+   on hold now completes the latch once the stack has lifted hold past a threshold, and the same run
+   draws 0.05 to 0.58 uA.
+
+Plate driven below ground after a brown-out
+   Park came only from vdd logic, so a supply loss in the middle of a phase left a bottom plate at
+   vsa while the discharge devices pulled the top plates to vss. When vdd returned and park pulled
+   that plate down, its top plate fell to -1.77 V and vin to -1.46 V (bench/r4_brownout.sp at tt,
+   vsa 3.94 V). The park level shifter now also takes hold, so the plates are parked as soon as the
+   latch holds, with or without vdd, and the discharge devices tie the top plates to vin inside the
+   pair's p-well. The same run stays above -0.21 V at tt, ss_cold and ff_hot.
+
 Current through parked plates
    With the plates parked and the switches of parallel mode on, the top plates settle near 3.3 V at
    vsa 2.5 V and both pairs conduct weakly, so about 28 uA flows from vbat into vsa. It lasts only
