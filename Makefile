@@ -5,11 +5,13 @@ BENCHES := pump_pm pump_spm pump_sm charge_stop offset sh_loop startup
 
 .PHONY: all test ci $(BENCHES) clean
 
-all: trim
+all: trim layout
 
 include mk/trim.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/layout.mk
+include mk/records.mk
 
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -45,21 +45,40 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
        after the strobe and sets decided one clk later, so that the enables only ever turn on from
        all-off. The strobe is gated by ready, and the mode comparators run on clk only while the
        trim is active.
-     - The two-window serial-to-parallel run and the run with smp high across the trim are not
-       built yet (pending).
+     - ``make records`` (bench/records/records.toml, tt, schematic). dr4_sp: serial mode in the first
+       window (29.5 uA), parallel mode in the second (445.9 uA). dr4_ps: parallel, then serial
+       (45.3 uA). decided has three edges and each mode register one or two, as the mode table
+       requires, and none between strobes. From the start of the second window to 150 ns after
+       decided, the largest 50 ns average of the current from the IP into vsa is 7.8 uA for the
+       serial-to-parallel change and 346 uA for the reverse one, charge stored in the cells that
+       returns to vsa as S_in0 closes (about 17 pC). The battery pin gives up to 1.4 mA and 3.8 mA in
+       50 ns as the new S_out switches charge the cells' vout nodes. dr4_trim: a window that ends
+       inside the trim and one that spans the rise of ready (4.70 us) latch nothing before ready;
+       decided rises once, after the second window, in parallel mode.
    * - DR5
      - serious
      - A window at Voc 4.0 V after parallel pumping lets vsa rise past the floating vin and forward
        biases the wells of S_in and S_out.
      - Bulk selectors on S_in and S_ser, both plates parked low while the pump is stopped, deep
        n-well on vh.
-     - The window run at Voc 4.0 V and vbat 2.75 V is not built yet (pending).
+     - dr5_window in ``make records`` (tt, schematic): a window at Voc 4.0 V after parallel pumping
+       into 2.75 V. From the start of the window to the decision the largest forward bias is
+       0.10 V on S_in's well, 0.19 V on S_ser's, 0.04 V on S_out's, 0.17 V on the PMOS pair's, 0.10 V
+       on the deep n-well and 0.46 V on the NMOS pair's drains, when park pulls the high plate down
+       alone and its top plate falls below vin before the pair conducts. vh drops to 1.7 V as the
+       switch gates are pulled up at the start of the window, which forward biases the rail
+       selector's own sources by 1.03 V. Both miss the 0.3 V limit. Row r2_wells holds the same
+       figure at every corner (pending).
    * - DR6
      - serious
      - At Isc 0.1 mA the array capacitor does not regain Voc within the window, so the mode drifts
        to a higher gain.
      - Array capacitor of 470 pF in every bench. The error is towards a higher gain.
-     - The two-window run at Isc 0.25 and 0.1 mA is not built yet (pending).
+     - dr6_isc250 and dr6_isc100 in ``make records`` (tt, schematic): both windows choose parallel
+       mode at Isc 0.25 mA (k·Voc sampled at 3.15 and 3.16 V) and at 0.1 mA (3.15 and 3.09 V), so the
+       array regains Voc within the window. At 0.1 mA the parallel mode draws 31 uA from the battery
+       while pumping (52.5 uA into it at 0.25 mA), the reverse current that the live check of the
+       array voltage is to stop.
    * - DR7
      - serious
      - The whole-circuit runs and the charge-stop bisection exceed the CI time budget.
