@@ -1,30 +1,8 @@
-# rcp_cell: one doubler cell of isslightpump (schematic design/rcp_cell.spice), drawn in Magic.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rcp_cell.tcl
-#
-# writes build/layout/rcp_cell.gds (RCP_OUT names another folder).
-#
-# Every device comes from the kit's generators (sky130::<device>_draw through
-# magic::gencell_makecell), each in its own guard ring. The wiring is explicit and fixed:
-# - The transistors stand in rows. Below each row runs a channel of horizontal metal-2 tracks, one
-#   for each net of that row, in the order that the row's track list gives. Each source or drain
-#   strip runs down on metal 1 to its track, each gate on metal 3 from a via above the device, and
-#   each guard ring on metal 1 from its lower left corner.
-# - A net used in more than one row, or at the cell's edge, has a vertical metal-3 spine in the left
-#   or right margin, as the spine list gives; its tracks run out to the spine.
-# - The 24 MIM units of the flying capacitors stand above the rows as a 4 x 6 checkerboard of c1
-#   and c2, common-centroid. Top plates join through bridges at the corners where their units
-#   meet and come straight down to the pairs in the top row; bottom plates join on metal-3 buses
-#   between the columns, one net to each gap (see the capacitor section).
-#
-# The small devices are rows of the tables below: a change of the schematic is a change of a table
-# line and, for a new net, of a track list and perhaps the spine list.
-
 set out build/layout
 if {[info exists env(RCP_OUT)]} { set out $env(RCP_OUT) }
 file mkdir $out
 
-# ------------------------------------------------------------------ devices, row by row
+# devices, row by row
 # {name kind wf l nf drain gate source body}: kind nh, ph = nfet/pfet_g5v0d10v5, nl, pl = 1.8 V;
 # wf is the width of one finger, so W = wf * nf. {gap um} leaves room; {dnw open}...{dnw close}
 # puts the devices between them into a deep n-well; {strap net} leaves 2 um for a top plate's way
@@ -192,7 +170,7 @@ set py [expr {$mimw / 2.0 - 0.195}]
 # wide nets: tracks 1 um and spines 1.5 um; the others 0.4 um
 set wide {vss vdd vsa vh vin vout vbat vprev t1 t2 b1 b2 win wser}
 
-# ------------------------------------------------------------------ drawing helpers
+# drawing helpers
 proc u {v} { return [format %.3fum $v] }
 proc rect {layer x0 y0 x1 y1} {
     box values [u $x0] [u $y0] [u $x1] [u $y1]
@@ -232,7 +210,7 @@ proc width_of {net} {
     return [expr {[lsearch -exact $wide $net] >= 0 ? 1.0 : 0.4}]
 }
 
-# ------------------------------------------------------------------ generate the device cells
+# generate the device cells
 # (the generators need Magic's internal units, so all cells are made before anything is placed)
 array set kinds {
     nh {sky130_fd_pr__nfet_g5v0d10v5 0.275}
@@ -269,7 +247,7 @@ load rcp_cell
 select clear
 snap internal
 
-# ------------------------------------------------------------------ place the rows
+# place the rows
 # Per row: tracks from the devices downwards, then the devices. Positions are in um.
 set trackspace 0.4
 set y 0.0
@@ -330,7 +308,7 @@ foreach {row devices tracks} $rows {
 set coreright 0.0
 foreach {row devices tracks} $rows { set coreright [expr {max($coreright, $rowright($row))}] }
 
-# ------------------------------------------------------------------ wells
+# wells
 # one n-well over each run of PMOS with the same body in a row
 set runs {}
 foreach p $placed {
@@ -368,7 +346,7 @@ foreach row [array names dnwbox] {
     lappend stubs($row,vh) [list m1 [expr {$x0 + 1.2}] [track $row vh]]
 }
 
-# ------------------------------------------------------------------ stubs from devices to tracks
+# stubs from devices to tracks
 foreach p $placed {
     lassign $p row dev xc yc cell
     lassign $dev name kind wf l nf d g s b
@@ -411,7 +389,7 @@ foreach net [array names strap] {
     lappend stubs($row,$net) [list m3 $xs [track $row $net]]
 }
 
-# ------------------------------------------------------------------ spines and tracks
+# spines and tracks
 set xl -1.5
 set xr [expr {$coreright + 1.5}]
 foreach {net side} $spines {
@@ -451,7 +429,7 @@ foreach {row devices tracks} $rows {
     }
 }
 
-# ------------------------------------------------------------------ flying capacitors
+# flying capacitors
 # Unit (r, c), r = 0..3 from the bottom, belongs to c1 where r + c is even.
 # Top plates: in a checkerboard the units of one capacitor touch at their corners. At each
 # crossing of a row gap with a column gap a metal-4 bridge joins the lower-left and upper-right
@@ -574,7 +552,7 @@ foreach {net side} $spines {
     rect m3 [expr {$sx($net) - $h}] [expr {$y0 - 0.4}] [expr {$sx($net) + $h}] [expr {$y1 + 0.4}]
 }
 
-# ------------------------------------------------------------------ port labels on the spines
+# port labels on the spines
 foreach net $ports {
     set y0 [tcl::mathfunc::min {*}$spany($net)]
     set h [expr {$sw($net) / 2.0}]
@@ -595,7 +573,7 @@ if {[info exists env(RCP_DEBUG)]} {
     }
 }
 
-# ------------------------------------------------------------------ write
+# write
 select top cell
 puts "rcp_cell: [box values] um"
 gds write $out/rcp_cell.gds
