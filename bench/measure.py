@@ -115,8 +115,9 @@ def whole_circuit(table, supply):
     controller = average(time, column(table, "i(vsense)"), start, stop) - average(
         time, column(table, "i(vvdd)"), start, stop)
 
-    # the pin source points into the IP
-    window = (time >= WHOLE["window"][0]) & (time <= WHOLE["window"][1])
+    # the pin source points into the IP; a 50 ns average passes over the few-nanosecond pulses of
+    # gate charge and keeps any path that conducts
+    into_ip = cumulative(time, column(table, "i(vpin)"))
     return {
         "mode_gain": gain,
         "ibat_ua": 1e6 * average(time, ibat, start, stop),
@@ -126,7 +127,7 @@ def whole_circuit(table, supply):
         "decided_edges": count_edges(time, decided, supply, time[0], time[-1]),
         "mode1_edges": count_edges(time, mode1, supply, time[0], time[-1]),
         "mode0_edges": count_edges(time, mode0, supply, time[0], time[-1]),
-        "irev_window_ua": 1e6 * float(np.max(column(table, "i(vpin)")[window])),
+        "irev_window_ua": 1e6 * largest_average(time, into_ip, 50e-9, *WHOLE["window"]),
         "top_over_v": top_plate_over(table, start, stop),
     }
 
@@ -244,9 +245,9 @@ def forward_bias(table, start, stop, cells=4):
 
 
 def switch_junctions(worst):
-    """Largest forward bias of the switch, pair and deep n-well junctions, leaving out the wells on
-    vh, whose selector is judged on its own."""
-    return max(value for kind, (value, _) in worst.items() if kind != "vh_well")
+    """Largest forward bias of the switch wells and the deep n-well. The pair drains are judged
+    as top-plate excursions, and the wells on vh with their selector."""
+    return max(value for kind, (value, _) in worst.items() if kind in ("s_in", "s_ser", "s_out", "dnw"))
 
 
 def trim_windows(table, supply):

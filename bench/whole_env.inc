@@ -21,6 +21,7 @@ xbufsmp smpsrc 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 .include $ROOT/bench/trim_cosim.inc
 
 * device under test
+.option klu
 .include $ROOT/design/rcp_pump.spice
 .include $ROOT/design/rcp_ctrl.spice
 .include $ROOT/design/rcp_top.spice

@@ -167,3 +167,68 @@ Model length limit
 Trim still running when the codes were read
    At ss_cold rst_n is released at 5.2 us and ready rises at 7.7 us, so a bench that read the codes
    at 7 us caught the search midway. offset and charge_stop wait for ready in 0.5 us steps.
+
+Whole-circuit runs
+------------------
+
+Mode registers that flipped at large time steps
+   A whole-circuit run takes about 35 CPU-minutes at tt (pump_pm, 46 us, 57,000 time points and
+   229,000 Newton iterations at about 6 ms of device evaluation each), mostly because ngspice cuts
+   trtol from 7 to 1 once the trim's XSPICE bridges are in the deck. With trtol at 7 the run took
+   15 CPU-minutes, but decided had 15 edges, and 14.7 mA flowed from the battery into the IP inside
+   the window. The mode registers and decided were kit flip-flops that reloaded their own output
+   through a multiplexer on every clock edge, and the coarse steps let a reload capture a wrong
+   value. They are now clocked through kit clock gates that pass only the one edge after the strobe,
+   and decided is cleared asynchronously when the window is synchronised. The same run then has one
+   edge of each, and its averages lie within 0.5% of a run at trtol 1 (ibat 462.65 against
+   462.99 uA, ictl 12.59 against 12.52 uA).
+
+Gear integration was slower
+   Gear integration with trtol at 7 kept the old registers right, but needed 33,600 time points and
+   took 21 CPU-minutes, against 25,000 points and 14 CPU-minutes for the trapezoidal rule. A 20 ns
+   maximum step made it slower still, and device bypass moved the controller current by 3%.
+
+Pin charge on the extracted cell
+   The cell bench read the charge returned through the PMOS pair from the pair's device currents,
+   which an extracted netlist does not keep under their names. It now integrates the current that
+   flows back out of the battery pin, which also counts the charge that the drawn cell's parasitic
+   capacitance returns: 0.66 pC a period on the schematic and 1.4 to 1.6 pC on the extracted cell at
+   tt, against 0.31 pC through the pair alone before.
+
+Flying capacitor units
+   With 28.7 um MIM units the extracted cell gave 72.3 uA at ff_hot against the 75 uA of
+   cell_current, and 76.9 uA on the schematic without wire loads. Units of 30 um, the generator's
+   limit, give 80.96 uA at ff_hot on the extracted cell.
+
+Drawn cell
+----------
+
+Guard rings in the wrong units
+   The kit generator keeps a ring's position in the units set when the device is made. Scaling
+   those values as microns put the ring taps on the device centres, and LVS found vdd shorted to
+   vss and vbat to vout. The script now reads the position in microns without scaling.
+
+Generators under micron units
+   The generators stopped with "Mcon width must be at least 0.17um" while the script worked in
+   microns, because they compute in internal units. Every device cell is now made before the units
+   are switched.
+
+Top-plate buses over the other capacitor
+   The first extracted cell gave 65.9 uA at tt. Metal-5 buses crossed the plates of the other
+   capacitor (337 fF from t1 to t2) and ran long enough for their fringe to substrate to dominate.
+   The top plates now join through short bridges at the corners where units of the same net meet:
+   43 fF from t1 to t2 and 40 fF from each top plate to substrate.
+
+Bottom-plate buses stacked in one gap
+   b1 and b2 ran side by side in every column gap, 165 fF apart, which cost 2.2 uA at ff_hot. Each
+   gap now carries one net, alternating (44 fF).
+
+Antiphase drive nets side by side
+   y1 and y2, z1 and z2, la and lab ran on neighbouring tracks with about 30 fF between each pair,
+   worth about 2 uA at ff_hot. They are separated, and the NMOS and PMOS drive rows are neighbours
+   (1 to 3 fF).
+
+DRC of the first layout
+   Metal-5 spacing of 1.5 um against 1.6 um, metal 5 enclosing via4 by less than 0.31 um at the bus
+   ends, licon.7 on the deep n-well ring tap, and MIM contact-width errors from a via4 on a top plate
+   over its contact array. The vias now sit on metal-4 tabs beside the plates.

@@ -217,8 +217,8 @@ def test_reverse_currents_signs():
         measure.reverse_currents(table, 0, 1e-6)
 
 
-def test_switch_junctions_leave_out_vh_wells():
-    worst = {"s_in": (0.1, 0), "pair_n": (0.25, 3), "vh_well": (0.9, 1)}
+def test_switch_junctions_leave_out_pairs_and_vh_wells():
+    worst = {"s_in": (0.1, 0), "dnw": (0.25, 3), "pair_n": (0.46, 2), "vh_well": (0.9, 1)}
     assert measure.switch_junctions(worst) == 0.25
     worst["s_out"] = (0.31, 2)
     assert measure.switch_junctions(worst) == 0.31

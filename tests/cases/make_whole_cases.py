@@ -24,8 +24,8 @@ columns = [
     1e-3 + 0 * time,
     -10e-6 + 0 * time,
     0.5e-6 + 0 * time,
-    # 2 uA from the battery into the IP in the window, a 7 uA pulse at 10 us
-    np.where(time < 16e-6, 2e-6 + 5e-6 * (np.abs(time - 10e-6) < 0.04e-6), -300e-6 * (1 + ripple)),
+    # 2 uA from the battery into the IP in the window, 7 uA for 300 ns at 10 us
+    np.where(time < 16e-6, 2e-6 + 5e-6 * (np.abs(time - 10e-6) < 0.15e-6), -300e-6 * (1 + ripple)),
 ]
 # top plates of each cell, cell 2 rising 0.25 V above its vout at the peaks
 for cell in range(4):
