@@ -7,9 +7,6 @@ vsmp smpsrc 0 pwl(0 0 1u 0 1.001u {vdd} 3.5u {vdd} 3.501u 0 4u 0 4.001u {vdd} 9u
 
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 for the whole circuit once the trim's XSPICE bridges are in; xtrtol
-* puts back the default of 7, which keeps the averages within 0.5% and the sequence edge for edge
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vsa vbat ready mode1 mode0 xtop.xctrl.decided vpin#branch varr#branch

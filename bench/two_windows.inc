@@ -4,9 +4,6 @@ vsmp smpsrc 0 pwl(0 0 5.5u 0 5.501u {vdd} 15.5u {vdd} 15.501u 0 24u 0 24.001u {v
 
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 for the whole circuit once the trim's XSPICE bridges are in; xtrtol
-* puts back the default of 7, which keeps the averages within 0.5% and the sequence edge for edge
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vsa vbat ready mode1 mode0 xtop.xctrl.decided xtop.xctrl.vkh vpin#branch vbatoc#branch varr#branch

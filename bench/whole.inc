@@ -4,9 +4,6 @@ vsmp smpsrc 0 pwl(0 0 5.5u 0 5.501u {vdd} 15.5u {vdd} 15.501u 0)
 
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 for the whole circuit once the trim's XSPICE bridges are in; xtrtol
-* puts back the default of 7, which keeps the averages within 0.5% and the sequence edge for edge
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 .include $ROOT/bench/start_nodes.inc

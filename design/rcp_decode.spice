@@ -23,13 +23,13 @@ xgatem clkin strobe vss vss vdd vdd clk_reg sky130_fd_sc_hd__dlclkp_1
 xreghi clk_reg cmp_hi rst_n vss vss vdd vdd m1 sky130_fd_sc_hd__dfrtp_1
 xreglo clk_reg cmp_lo rst_n vss vss vdd vdd m0 sky130_fd_sc_hd__dfrtp_1
 
-* decided is set one clk after the mode registers and cleared at once when the next window is
-* synchronised, so enables only ever turn on from all-off and never see the registers change
+* decided is set one clk after the mode registers and cleared one clk after the next window is
+* synchronised, through a clock gate that passes only those two edges, so that enables only ever
+* turn on from all-off and never see the registers change
 xregstb clkin strobe rst_n vss vss vdd vdd strobe_late sky130_fd_sc_hd__dfrtp_1
-xgated clkin strobe_late vss vss vdd vdd clk_dec sky130_fd_sc_hd__dlclkp_1
-xclear rst_n s1_n vss vss vdd vdd dec_rst_n sky130_fd_sc_hd__and2_1
-xtie vss vss vdd vdd one zero sky130_fd_sc_hd__conb_1
-xregdec clk_dec one dec_rst_n vss vss vdd vdd d sky130_fd_sc_hd__dfrtp_1
+xdecev strobe_late s1 vss vss vdd vdd dec_event sky130_fd_sc_hd__or2_1
+xgated clkin dec_event vss vss vdd vdd clk_dec sky130_fd_sc_hd__dlclkp_1
+xregdec clk_dec s1_n rst_n vss vss vdd vdd d sky130_fd_sc_hd__dfrtp_1
 
 * mode table
 xgatea d m1 vss vss vdd vdd a sky130_fd_sc_hd__and2_1

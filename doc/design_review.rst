@@ -118,3 +118,75 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
      - Not built yet. Once the drawn cell exists it takes its layout key in
        signoff/isslightpump.toml, so that every pump bench simulates the extracted cell.
      - Pending until the drawn cell lands.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed again by reading its netlists and benches and by whole-circuit runs
+at conditions that the specification's ranges allow. The findings on the doubler cell and the
+benches are below, with the figures before and after the change. Figures are from tt on the
+schematic unless the entry says otherwise; rows named in the last column run at tt, ss_cold and
+ff_hot in ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - test or run
+   * - R1
+     - fatal
+     - A whole-circuit run took about 35 CPU-minutes at tt (pump_pm on a loaded machine, 24 when
+       quiet), because ngspice cuts trtol to 1 with XSPICE devices in the deck. At trtol 7 the
+       recirculating mode registers flipped inside the window.
+     - KLU and trtol 7 in the whole-circuit decks. The mode registers and decided are loaded
+       through kit clock gates, so that only the edge after the strobe reaches them.
+     - pump_pm at tt: 14.3 CPU-minutes, ibat, ictl and efficiency within 0.5% of the run at
+       trtol 1, one edge of decided and of each mode register (35 and 15 edges before the fix).
+       pump_pm at ss_cold: 10.6 CPU-minutes. CPU per bench in README.md.
+   * - R2
+     - fatal
+     - At ff_hot with Voc 4.0 V, Isc 1 mA and the battery at 2.75 V the initial solution put
+       div_array's inner nodes at -2,741 V and the run never pumped.
+     - The array is lit from dark in 1 us in every whole-circuit bench, so the run starts from
+       the operating point of an unlit array. Every whole-circuit bench checks its initial
+       solution and writes no waveforms when a node lies more than 0.5 V outside the rails.
+     - bench/r2_window.sp (power-up, trim, one window at Voc 4.0 V and 2.75 V): rows r2_mode,
+       r2_wells and r2_start.
+   * - R3
+     - minor
+     - In serial and serial-parallel mode a top plate might rise far enough above vout to forward
+       bias the PMOS pair's drain.
+     - No change.
+     - Rows r3_sm_top_plate and r3_spm_top_plate, the largest excursion over the four cells.
+   * - R4
+     - serious
+     - A loss of vdd in the middle of a phase left a bottom plate high; when vdd returned, park
+       drove its top plate to -1.77 V and vin to -1.46 V (bench/r4_brownout.sp, one cell).
+     - Park also comes from the release latch, so the plates are parked as soon as the latch
+       holds, with or without vdd, and the discharge devices hold the top plates at vin.
+     - Row r4_lowest_node: -0.24, -0.17 and -0.27 V at tt, ss_cold and ff_hot on the extracted
+       cell.
+   * - C5
+     - serious
+     - The hold pull-up stack drew 190 to 260 nA a cell from the battery whenever vdd was up.
+     - Diode-connected upper device, and an NMOS that completes the latch once the stack has
+       lifted hold.
+     - 2 to 31 nA a cell once vdd is up (operating points at vh 4.2 V, tt, ss_cold, ff_hot).
+       dr1_battery_leak: 0.04, 0.01 and 0.34 uA on the extracted cell.
+   * - R8
+     - minor
+     - Voc 1.3 V, the low end of the range, at ss_cold.
+     - No change.
+     - ``make crossings`` runs the whole circuit at Voc 1.3 V into 2.75 and 4.2 V at tt and
+       ss_cold.
+   * - R11
+     - serious
+     - The whole-circuit benches judged averages and the mode at one instant, so a run whose
+       registers flipped inside the window still passed.
+     - Each whole-circuit bench counts the edges of decided and of each mode register and takes
+       the largest 50 ns average of the current from the battery into the IP in the window.
+     - Rows r11_*: one edge each, at most 10 uA.
