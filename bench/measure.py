@@ -189,6 +189,10 @@ def largest_average(time, charge, width, start, stop):
 # array.inc and array_step.inc: array capacitor at vsa
 C_IN = 470e-12
 
+# after decided rises the clock gate releases park at the next falling clk edge, 100 ns or more
+# later, so the switches alone act before this
+UNPARK = 80e-9
+
 
 def reverse_currents(table, start, stop, width=50e-9):
     """Largest currents from the battery pin into the IP and from the IP into vsa within
@@ -265,7 +269,7 @@ def trim_windows(table, supply):
         "decided_edges": count_edges(time, decided, supply, time[0], time[-1]),
         "mode_gain": mode_gain(logic_level(time, decided, end, supply), logic_level(time, mode1, end, supply),
                                logic_level(time, mode0, end, supply)),
-    } | reverse_currents(table, time[0], first_rise(time, decided, supply) + 150e-9)
+    } | reverse_currents(table, time[0], first_rise(time, decided, supply) + UNPARK)
 
 
 # bench/two_windows.inc: windows from 5.5 to 15.5 us and from 24 to 34 us, run to 42 us
@@ -294,7 +298,7 @@ def two_windows(table, supply):
     figures["mode0_edges"] = count_edges(time, mode0, supply, time[0], time[-1])
     second_start = TWO_WINDOWS["second"][0]
     decision = first_rise(time, decided, supply, after=TWO_WINDOWS["second"][1])
-    figures.update(reverse_currents(table, second_start, decision + 150e-9))
+    figures.update(reverse_currents(table, second_start, decision + UNPARK))
     for label, (start, stop) in (("window", (second_start, decision)), ("run", (3e-6, time[-1]))):
         worst = forward_bias(table, start, stop)
         for kind, (value, cell) in worst.items():

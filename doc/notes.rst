@@ -172,16 +172,21 @@ Whole-circuit runs
 ------------------
 
 Mode registers that flipped at large time steps
-   A whole-circuit run takes about 35 CPU-minutes at tt (pump_pm, 46 us, 57,000 time points and
-   229,000 Newton iterations at about 6 ms of device evaluation each), mostly because ngspice cuts
-   trtol from 7 to 1 once the trim's XSPICE bridges are in the deck. With trtol at 7 the run took
-   15 CPU-minutes, but decided had 15 edges, and 14.7 mA flowed from the battery into the IP inside
-   the window. The mode registers and decided were kit flip-flops that reloaded their own output
-   through a multiplexer on every clock edge, and the coarse steps let a reload capture a wrong
-   value. They are now clocked through kit clock gates that pass only the one edge after the strobe,
-   and decided is cleared asynchronously when the window is synchronised. The same run then has one
-   edge of each, and its averages lie within 0.5% of a run at trtol 1 (ibat 462.65 against
-   462.99 uA, ictl 12.59 against 12.52 uA).
+   A whole-circuit run takes about 35 CPU-minutes at tt on a loaded machine (pump_pm, 46 us,
+   57,000 time points and 229,000 Newton iterations at about 6 ms of device evaluation each),
+   mostly because ngspice cuts trtol from 7 to 1 once the trim's XSPICE bridges are in the deck.
+   With trtol at 7 the run took 15 CPU-minutes, but decided had 15 edges, and 14.7 mA flowed from the
+   battery into the IP inside the window. The mode registers and decided were kit flip-flops that
+   reloaded their own output through a multiplexer on every clock edge, and the coarse steps let a
+   reload capture a wrong value. They are now clocked through kit clock gates that pass only the
+   edges that load or clear them. At trtol 7 that run then had one edge of each and its averages
+   within 0.5% of a run at trtol 1 (ibat 462.65 against 462.99 uA, ictl 12.59 against 12.52 uA).
+
+Window synchroniser at large time steps
+   At trtol 7 the first window at Voc 4.0 V into a 2.75 V battery latched no mode: the two
+   flip-flops of the window synchroniser changed on the same clk edge, so the strobe was a glitch
+   of a few millivolts. trtol is therefore left at the value ngspice sets, and the whole-circuit
+   decks keep only KLU, which saves about a quarter.
 
 Gear integration was slower
    Gear integration with trtol at 7 kept the old registers right, but needed 33,600 time points and

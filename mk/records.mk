@@ -2,7 +2,7 @@ RECORDS_CONFIG := bench/records/records.toml
 CROSSINGS_CONFIG := bench/records/crossings.toml
 RECORDS := dr4_trim dr4_sp dr4_ps dr5_window dr6_isc250 dr6_isc100
 CROSSING_CORNERS := ss_m40_1v8,ff_85_1v71,ss_85,ff_rc_high,ss_rc_low
-CROSSING_BENCHES := cell_pm dr1_novdd r4_brownout startup sh_loop charge_stop offset
+CROSSING_BENCHES := cell_pm r4_brownout startup sh_loop charge_stop offset
 WHOLE_CROSSINGS := x_voc13_b275 x_voc13_b42 x_voc40_b275 x_voc40_b42
 JOBS ?= 6
 

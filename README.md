@@ -37,7 +37,29 @@ Figures from `signoff run signoff/isslightpump.toml` in CI, at tt (1.8 V, 27 C),
 capacitance (extracted); the rest of the circuit is schematic. Mismatch rows are 20 samples with
 fixed seeds at tt. The real-number model is not built yet.
 
-RESULTS_TABLE
+| figure | tt | ss_cold | ff_hot | limit | bench |
+|---|---|---|---|---|---|
+| battery current at ratio 0.75, Isc 1 mA, into 4.2 V | 418.1 uA | 422.1 uA | 413.9 uA | at least 300 uA | pump_pm |
+| battery current at ratio 0.56, Isc 0.5 mA | 133.3 uA | 132.5 uA | 131.6 uA | at least 100 uA | pump_spm |
+| battery current at ratio 0.32, Isc 0.25 mA | 39.0 uA | 38.8 uA | SM_FF | at least 30 uA | pump_sm |
+| mode chosen at ratios 0.75, 0.56, 0.32 (gain) | 2, 3, 5 | 2, 3, 5 | 2, 3, SM_FF_GAIN | 2, 3, 5 | pump_pm, pump_spm, pump_sm |
+| controller current | 14.6 uA | 11.8 uA | 20.0 uA | at most 20 uA at tt | pump_pm |
+| pump efficiency at ratio 0.75 | 75.7% | 77.4% | 73.9% | | pump_pm |
+| array voltage while pumping at ratio 0.75 | 2.32 V | 2.29 V | 2.35 V | | pump_pm |
+| edges of decided and of each mode register, every pump run | 1 | 1 | 1 | at most 1 | pump_* |
+| current into the IP in the window, largest 50 ns average (pm, spm, sm) | 0.04, 0.03, 0.03 uA | 9.7, 42.0, 46.0 uA | 0.05, 0.08, SM_FF_REV uA | at most 10 uA | pump_* |
+| largest top-plate excursion above vout, four cells (spm, sm) | 0.08, 0.21 V | 0.10, 0.37 V | 0.09, SM_FF_TOP V | at most 0.4 V | pump_spm, pump_sm |
+| charge-stop threshold | 4.229 V | 4.235 V | 4.214 V | 4.15 to 4.25 V | charge_stop |
+| charge-stop threshold, 20 mismatch samples | 4.204 to 4.235 V | | | 4.15 to 4.25 V | charge_stop |
+| largest comparator offset after trim, 20 samples | 2.64 mV | | | at most 10 mV | offset |
+| sample buffer phase margin (A1, A2) | 74.2, 83.8 deg | 75.2, 84.5 deg | 72.4, 82.7 deg | at least 60 deg | sh_loop |
+| bias settled and reset released after the supply ramp | 2.6 us | 3.2 us | 2.1 us | at most 10 us | startup |
+| Voc 4.0 V, Isc 1 mA, battery 2.75 V: gain, switch-well forward bias | 2, 0.00 V | 2, 0.03 V | 2, 0.00 V | 2, at most 0.3 V | r2_window |
+| battery current with vdd absent, largest | 0.04 uA | 0.01 uA | 0.34 uA | at most 1 uA | dr1_novdd |
+| lowest top plate or vin after a 10 us loss of vdd, one cell | -0.24 V | -0.17 V | -0.27 V | at least -0.3 V | r4_brownout |
+| one drawn cell at vsa 2.36 V into 4.2 V | 97.0 uA | 113.5 uA | 80.9 uA | at least 75 uA | cell_pm |
+| charge drawn back from the battery pin per period, one cell | 1.62 pC | 0.84 pC | 1.76 pC | at most 1 pC | cell_pm |
+| top-plate excursion above vout and below vin, one cell | 0.11, 0.09 V | 0.12, 0.09 V | 0.11, 0.09 V | at most 0.4 V | cell_pm |
 
 The drawn cell passes DRC (the kit's KLayout deck and Magic) and LVS in `signoff run
 signoff/rcp_cell.toml`, and covers 68,300 um2 with its 24 flying-capacitor units of 30 um. The trim
@@ -48,7 +70,19 @@ violation and positive slack at the slow and fast corners after a 5% derate at a
 
 CPU time of one run, one thread, from the CI run that made the table:
 
-CPU_TABLE
+| bench | CPU each | runs in CI |
+|---|---|---|
+| pump_pm, pump_spm, pump_sm | 38 to 46 min | 9 |
+| r2_window | 9 to 10 min | 3 |
+| charge_stop | about 1 min | 23, and 3 under the planted divider fault |
+| offset | about 1 min | 20 |
+| cell_pm, r4_brownout | about 25 s | 3 each, and 3 of cell_pm on the drawn cell alone |
+| startup, dr1_novdd, sh_loop | 2 to 15 s | 3 each |
+| trim logic testbenches, OpenROAD flow | under 1 s, about 90 s | 1 each |
+
+The whole-circuit runs were timed in CI with eight of them sharing the 8 cores; an idle core runs one
+faster. The signoff run of both configurations takes about 450 CPU-minutes and CI_WALL minutes of wall
+time on 8 cores, against the 150 CPU-minutes and 30 minutes that the project aims at (signoff/pending).
 
 ## Use
 
