@@ -23,8 +23,9 @@ xbufsmp smpsrc 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 * device under test
 .option klu
 
-* Divider taps start at their ratios of the battery and the reference; without a guess the first
-* Newton steps of res_xhigh_po overflow at a battery of 2.75 V.
+* Divider taps start at their ratios of the battery and the reference, and the nodes on the dark
+* array and the absent vdd at 0; without a guess the first Newton steps of res_xhigh_po overflow,
+* which voids the run even where the solution is found.
 .nodeset v(xtop.xctrl.xdivbat.rt1)={0.8*vbat_v} v(xtop.xctrl.xdivbat.rt2)={0.6*vbat_v}
 .nodeset v(xtop.xctrl.xdivbat.rt3)={0.4*vbat_v} v(xtop.xctrl.tld)={0.2*vbat_v}
 .nodeset v(xtop.xctrl.xdivbat.ra)={0.166*vbat_v} v(xtop.xctrl.t66)={0.132*vbat_v}
@@ -32,6 +33,9 @@ xbufsmp smpsrc 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 .nodeset v(xtop.xctrl.xdivbat.rc)={0.044*vbat_v}
 .nodeset v(xtop.xctrl.xdivref.rt)=1.022 v(xtop.xctrl.tref)=0.845 v(xtop.xctrl.xdivref.rb1)=0.633
 .nodeset v(xtop.xctrl.xdivref.rb2)=0.422 v(xtop.xctrl.xdivref.rb3)=0.211
+.nodeset v(xtop.xctrl.xdivarr.rt)=0 v(xtop.xctrl.vk)=0 v(xtop.xctrl.xdivarr.rb)=0
+.nodeset v(xtop.xctrl.xbias.ns)=0 v(xtop.xctrl.xbias.nr)=0
+.nodeset v(xtop.xctrl.xpor.rt1)=0 v(xtop.xctrl.xpor.g)=0 v(xtop.xctrl.xpor.rb1)=0
 .include $ROOT/design/rcp_pump.spice
 .include $ROOT/design/rcp_ctrl.spice
 .include $ROOT/design/rcp_top.spice
