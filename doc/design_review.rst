@@ -22,14 +22,19 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
      - Every switch gate in rcp_cell is pulled to vh from the vh side by a latch that only a
        level-shifted rst_n can release. A long PMOS stack with its gates on vdd holds the latch
        while vdd is absent.
-     - bench/dr1_novdd.sp (vdd at 0 for 20 us, array at Voc 3.94 V): the largest battery current is 0.015 uA at tt, 0.004 uA at ss_cold and 0.36 uA at ff_hot (row dr1_battery_leak, limit 1 uA).
+     - bench/dr1_novdd.sp (vdd at 0 for 20 us, array at Voc 3.94 V), on the extracted cell: the
+       largest battery current is 0.04 uA at tt, 0.01 uA at ss_cold and 0.34 uA at ff_hot (row
+       dr1_battery_leak, limit 1 uA).
    * - DR2
      - fatal
      - A non-overlap gap at the bottom plates turns the PMOS pair on from vout into the idle plate
        and wastes charge every half period.
      - Both plates of a cell are driven from one phase through a cross-coupled inverter pair, with
        no dead time inside the cell.
-     - bench/cell_pm.sp prints the charge returned from vout per period: 0.31 pC per period at tt, 0.20 pC at ss_cold and 0.43 pC at ff_hot, about 1% of the charge moved per period (row dr2_charge_back).
+     - bench/cell_pm.sp prints the charge drawn back from the battery pin per period, which an
+       extracted netlist allows: 1.62, 0.84 and 1.76 pC at tt, ss_cold and ff_hot on the drawn cell,
+       about 8% of the 20 pC moved per period, against the 10 to 20 pC that a 5 ns gap would return
+       (row dr2_pin_charge, limit 1 pC, pending). The same figure is 0.66 pC on the schematic.
    * - DR3
      - serious
      - At vsa 1.3 to 1.5 V, ss, -40 C the clock level shifter and drivers on vsa have about 0.1 V of
@@ -86,8 +91,9 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
      - Divider strings of a few long segments. charge_stop and offset run the trim and the
        bisection in one transient with the codes held. The charge-stop comparator strobes on rising
        edges only.
-     - CPU per bench at tt in README.md. A whole-circuit run takes about 24 CPU-minutes at tt,
-       above the 10 minutes of the plan, so the case stays open (pending).
+     - CPU per bench in README.md, from the CI run: a whole-circuit run takes 38 to 46
+       CPU-minutes with eight sharing the 8 cores (pump_pm 40 at tt and 39 at ss_cold), above the
+       10 minutes of the plan, so the case stays open (pending, with R1 below).
    * - DR8
      - serious
      - A charge-stop centre at 4.225 V lets the top mismatch sample reach about 4.252 V.
@@ -110,8 +116,12 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
        pairs are emitters of parasitic bipolars that the MOS models do not contain, so ibat_ua can
        read high.
      - The PMOS pair (120 um) is three times the NMOS pair (40 um), so that the top plate stays near vout during the transfer. The deep n-well is on vh, not on vin. Rows sr1_top_plate_over and sr1_top_plate_under hold both excursions below 0.4 V in steady pumping.
-     - bench/cell_pm.sp prints the largest top-plate excursion above vout and below vin:
-       0.18 V above vout and 0.14 V below vin at tt in steady pumping. At the first edge of a burst with vsa at Voc 3.94 V the excursion above vout reaches 1.04 V (one-cell run), which still forward biases the drain junction, so the case stays open. The kit's bipolars are not added to the cell yet (pending).
+     - bench/cell_pm.sp prints the largest top-plate excursion above vout and below vin: 0.11 V
+       above vout and 0.09 V below vin at tt in steady pumping on the extracted cell, at most 0.12 V
+       over the corners. At the first edge of a burst with vsa at Voc 3.94 V the excursion above
+       vout reaches 1.04 V (one-cell run on the schematic), and at park in a window the NMOS pair's
+       drains fall 0.38 V below vin (r2_window, tt), so the case stays open. The kit's bipolars are
+       not added to the cell yet (pending).
    * - SR2
      - serious
      - The pump rows are judged on the schematic cell, while the requirements hold them on the
@@ -172,7 +182,7 @@ ff_hot in ``signoff run``.
      - No change.
      - Rows r3_spm_top_plate and r3_sm_top_plate, the largest excursion over the four cells:
        0.08, 0.10 and 0.09 V in serial-parallel mode and 0.21 and 0.37 V in serial mode at tt and
-       ss_cold (SM_FF_TOP V at ff_hot), on the extracted cell. Not recorded at a 2.75 V battery yet.
+       ss_cold (0.10 V at ff_hot), on the extracted cell. Not recorded at a 2.75 V battery yet.
    * - R4
      - serious
      - A loss of vdd in the middle of a phase left a bottom plate high; when vdd returned, park

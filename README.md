@@ -41,14 +41,14 @@ fixed seeds at tt. The real-number model is not built yet.
 |---|---|---|---|---|---|
 | battery current at ratio 0.75, Isc 1 mA, into 4.2 V | 418.1 uA | 422.1 uA | 413.9 uA | at least 300 uA | pump_pm |
 | battery current at ratio 0.56, Isc 0.5 mA | 133.3 uA | 132.5 uA | 131.6 uA | at least 100 uA | pump_spm |
-| battery current at ratio 0.32, Isc 0.25 mA | 39.0 uA | 38.8 uA | SM_FF | at least 30 uA | pump_sm |
-| mode chosen at ratios 0.75, 0.56, 0.32 (gain) | 2, 3, 5 | 2, 3, 5 | 2, 3, SM_FF_GAIN | 2, 3, 5 | pump_pm, pump_spm, pump_sm |
+| battery current at ratio 0.32, Isc 0.25 mA | 39.0 uA | 38.8 uA | 38.0 uA | at least 30 uA | pump_sm |
+| mode chosen at ratios 0.75, 0.56, 0.32 (gain) | 2, 3, 5 | 2, 3, 5 | 2, 3, 5 | 2, 3, 5 | pump_pm, pump_spm, pump_sm |
 | controller current | 14.6 uA | 11.8 uA | 20.0 uA | at most 20 uA at tt | pump_pm |
 | pump efficiency at ratio 0.75 | 75.7% | 77.4% | 73.9% | | pump_pm |
 | array voltage while pumping at ratio 0.75 | 2.32 V | 2.29 V | 2.35 V | | pump_pm |
 | edges of decided and of each mode register, every pump run | 1 | 1 | 1 | at most 1 | pump_* |
-| current into the IP in the window, largest 50 ns average (pm, spm, sm) | 0.04, 0.03, 0.03 uA | 9.7, 42.0, 46.0 uA | 0.05, 0.08, SM_FF_REV uA | at most 10 uA | pump_* |
-| largest top-plate excursion above vout, four cells (spm, sm) | 0.08, 0.21 V | 0.10, 0.37 V | 0.09, SM_FF_TOP V | at most 0.4 V | pump_spm, pump_sm |
+| current into the IP in the window, largest 50 ns average (pm, spm, sm) | 0.04, 0.03, 0.03 uA | 9.7, 42.0, 46.0 uA | 0.05, 0.08, 0.08 uA | at most 10 uA | pump_* |
+| largest top-plate excursion above vout, four cells (spm, sm) | 0.08, 0.21 V | 0.10, 0.37 V | 0.09, 0.10 V | at most 0.4 V | pump_spm, pump_sm |
 | charge-stop threshold | 4.229 V | 4.235 V | 4.214 V | 4.15 to 4.25 V | charge_stop |
 | charge-stop threshold, 20 mismatch samples | 4.204 to 4.235 V | | | 4.15 to 4.25 V | charge_stop |
 | largest comparator offset after trim, 20 samples | 2.64 mV | | | at most 10 mV | offset |
@@ -81,7 +81,7 @@ CPU time of one run, one thread, from the CI run that made the table:
 | trim logic testbenches, OpenROAD flow | under 1 s, about 90 s | 1 each |
 
 The whole-circuit runs were timed in CI with eight of them sharing the 8 cores; an idle core runs one
-faster. The signoff run of both configurations takes about 450 CPU-minutes and CI_WALL minutes of wall
+faster. The signoff run of both configurations takes about 450 CPU-minutes and about 80 minutes of wall
 time on 8 cores, against the 150 CPU-minutes and 30 minutes that the project aims at (signoff/pending).
 
 ## Use
