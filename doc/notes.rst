@@ -193,6 +193,22 @@ Gear integration was slower
    took 21 CPU-minutes, against 25,000 points and 14 CPU-minutes for the trapezoidal rule. A 20 ns
    maximum step made it slower still, and device bypass moved the controller current by 3%.
 
+Overflow messages in the initial solution
+   At a battery of 2.75 V, and in one of nine pump runs at 4.2 V, the first Newton steps of the
+   initial solution drove a res_xhigh_po body expression out of range ("out of range for ^" in
+   div_battery and then div_array). ngspice recovered by gmin stepping and the run went on, but
+   signoff voids any run that prints an error. The whole-circuit benches now give .nodeset values
+   for every node of the three dividers, the bias resistor and the reset divider: the ratios of
+   the battery and the reference, and 0 V on the dark array and the absent vdd. The operating
+   points of the nine pump runs and of r2_window at tt, ss_cold and ff_hot are then free of errors.
+
+Window current at ss_cold
+   The current from the battery into the IP in the window, as a raw peak, read 70 uA at ss_cold
+   from a pulse of a few nanoseconds at the window's start, 0.2 pC in all, so the rows take the
+   largest 50 ns average instead. That average still gives 42 and 46 uA at ss_cold in the
+   serial-parallel and serial runs, for about 70 ns after the window opens; the path is not found
+   yet.
+
 Pin charge on the extracted cell
    The cell bench read the charge returned through the PMOS pair from the pair's device currents,
    which an extracted netlist does not keep under their names. It now integrates the current that
