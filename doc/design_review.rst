@@ -169,8 +169,9 @@ ff_hot in ``signoff run``.
      - At ff_hot with Voc 4.0 V, Isc 1 mA and the battery at 2.75 V the initial solution put
        div_array's inner nodes at -2,741 V and the run never pumped.
      - The array is lit from dark in 1 us in every whole-circuit bench, so the run starts from
-       the operating point of an unlit array. Every whole-circuit bench checks its initial
-       solution and writes no waveforms when a node lies more than 0.5 V outside the rails.
+       the operating point of an unlit array, and every res_xhigh_po node gets an initial guess.
+       Every whole-circuit bench checks its initial solution and writes no waveforms when a node
+       lies more than 0.5 V outside the rails.
      - bench/r2_window.sp (power-up, trim, one window at Voc 4.0 V and 2.75 V): parallel mode at tt,
        ss_cold and ff_hot (r2_mode), largest switch-well or deep n-well forward bias 0.0001, 0.03
        and 0.0001 V (r2_wells), initial solution inside the rails (r2_start). The NMOS pair's drains
