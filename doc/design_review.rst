@@ -183,7 +183,9 @@ ff_hot in ``signoff run``.
      - No change.
      - Rows r3_spm_top_plate and r3_sm_top_plate, the largest excursion over the four cells:
        0.08, 0.10 and 0.09 V in serial-parallel mode and 0.21 and 0.37 V in serial mode at tt and
-       ss_cold (0.10 V at ff_hot), on the extracted cell. Not recorded at a 2.75 V battery yet.
+       ss_cold (0.10 V at ff_hot), on the extracted cell. At Voc 1.3 V into a 2.75 V battery, where
+       each cell steps up by more, the serial-mode excursion reaches 0.43 V at tt and 0.66 V at
+       ss_cold (``make crossings``), beyond the 0.4 V that the rows hold at 4.2 V (pending).
    * - R4
      - serious
      - A loss of vdd in the middle of a phase left a bottom plate high; when vdd returned, park
@@ -203,8 +205,9 @@ ff_hot in ``signoff run``.
      - minor
      - Voc 1.3 V, the low end of the range, at ss_cold.
      - No change.
-     - ``make crossings`` runs the whole circuit at Voc 1.3 V into 2.75 and 4.2 V at tt and
-       ss_cold; not recorded yet (pending).
+     - ``make crossings`` (part crossings-whole, extracted cell): serial mode in every case, with
+       37.9 uA at tt and 24.0 uA at ss_cold into 2.75 V (vsa 1.10 and 1.22 V), and 35.7 and
+       22.4 uA into 4.2 V, as before the changes (39.8, 24.8 and 22.4 uA).
    * - R11
      - serious
      - The whole-circuit benches judged averages and the mode at one instant, so a run whose
@@ -279,5 +282,12 @@ dr2_pin_charge, as at the corners.
 
 At ss and 85 C and at ff with high passives the charge-stop bisection reached its 40 us limit on
 one step while tld still drifted by more than 5 uV in 1 us, so those two thresholds carry the
-error of a divider that had not settled. The whole circuit at Voc 1.3 V
-and 4.0 V and at a 2.75 V battery is not recorded yet.
+error of a divider that had not settled.
+
+The whole circuit ran at the ends of the array and battery ranges at tt and ss_cold (part
+crossings-whole). At Voc 1.3 V and Isc 0.25 mA it chooses serial mode and charges 37.9 and 24.0 uA
+into 2.75 V and 35.7 and 22.4 uA into 4.2 V. At Voc 4.0 V and Isc 1 mA into 2.75 V it chooses
+parallel mode and charges 457.4 uA at both corners. Each run has one edge of decided and of each
+mode register. At ss_cold the current into the IP in the first window again reaches 9.5 to 46 uA
+for about 70 ns after the window opens, and the top plates rise 0.66 V above vout in serial mode
+into 2.75 V.
