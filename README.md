@@ -68,6 +68,10 @@ violation and positive slack at the slow and fast corners after a 5% derate at a
 
 ![rcp_cell layout](doc/rcp_cell_layout.png)
 
+That CI run voided pump_sm at tt on an error message printed during its initial solution. The
+figures at tt in that column come from `signoff sim signoff/isslightpump.toml pump_sm --corner tt`
+after the initial guesses were added, and they match the voided run's waveform.
+
 CPU time of one run, one thread, from the CI run that made the table:
 
 | bench | CPU each | runs in CI |
