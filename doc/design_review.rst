@@ -287,7 +287,8 @@ error of a divider that had not settled.
 The whole circuit ran at the ends of the array and battery ranges at tt and ss_cold (part
 crossings-whole). At Voc 1.3 V and Isc 0.25 mA it chooses serial mode and charges 37.9 and 24.0 uA
 into 2.75 V and 35.7 and 22.4 uA into 4.2 V. At Voc 4.0 V and Isc 1 mA into 2.75 V it chooses
-parallel mode and charges 457.4 uA at both corners. Each run has one edge of decided and of each
+parallel mode and charges 457.4 uA at both corners. The case at Voc 4.0 V into 4.2 V is not
+recorded yet. Each run has one edge of decided and of each
 mode register. At ss_cold the current into the IP in the first window again reaches 9.5 to 46 uA
 for about 70 ns after the window opens, and the top plates rise 0.66 V above vout in serial mode
 into 2.75 V.
