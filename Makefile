@@ -12,6 +12,7 @@ include mk/logic.mk
 include mk/flow.mk
 include mk/layout.mk
 include mk/records.mk
+include mk/model.mk
 
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -1,0 +1,189 @@
+`timescale 1ns / 1ps
+
+module rcp_model;
+
+  // extracted at the corner by model/extract.py: R_CELL, V_DROP, C_DRIVE, C_TOP, V_TP
+  `include "rcp_model_params.svh"
+
+  // array, as bench/array.inc
+  localparam real VOC_OVER_NVT = 20.0;  // Voc/(N*Vt) of the array diode at every die temperature
+  localparam real C_IN = 470e-12;       // array capacitor at vsa
+  localparam real T_LIGHT = 1e-6;       // the array is lit from dark over this time
+
+  // battery model of the benches
+  localparam real R_BAT = 1.0;
+  localparam real C_BAT = 100e-9;
+
+  // pump
+  localparam int N_CELLS = 4;
+  localparam real F_CLOCK = 5e6;
+  localparam real C_FLY = 1.0 / (2.0 * F_CLOCK * R_CELL);  // flying capacitance that R_CELL implies
+  // Share of a transfer that completes in serial mode, where the pair's gate drive is only vsa.
+  // A hand estimate from the serial-mode budget, not simulated here.
+  localparam real COMPLETED = 0.55;
+
+  // controller, design ratios of div_array, div_battery and div_ref
+  localparam real K_ARRAY = 0.16;       // vk = 0.8 * 0.2 * vsa
+  localparam real K_HI = 0.132;         // t66 = 0.2 * 0.66 * vbsns
+  localparam real K_LO = 0.088;         // t44 = 0.2 * 0.44 * vbsns
+  localparam real K_STOP = 0.2;         // tld = 0.2 * vbsns
+  localparam real V_TREF = 0.844;       // tref, 0.2 times the centred 4.22 V stop
+  localparam real V_OFFSET = 0.0;       // comparator offset after trim, within half a trim step
+
+  // sequence of the whole-circuit benches
+  localparam real T_READY = 5e-6;       // trim done
+  localparam real T_WINDOW = 5.5e-6;    // first sampling window opens
+  localparam real T_SAMPLE = 10e-3;     // window period
+  localparam real W_WINDOW = 10e-6;     // window length
+  localparam real T_DECIDE = 200e-9;    // decided rises one clk after the strobe
+  localparam real T_FROM = 26e-6;       // averaging window of the battery current
+  localparam real T_TO = 46e-6;
+  localparam real T_STEP = 1e-9;
+  localparam int STEPS_PER_EDGE = 100;  // half a clock period
+
+  // bench conditions
+  real isc, voc, vbat_oc;
+
+  // state
+  real vsa, vbat, i_array, i_battery, vk_held;
+  real t;
+  longint step;
+  int gain, chain, chains;
+  bit smp, decided, full, pumping, burst_start;
+  int edges;
+
+  // averages
+  real q_battery, e_battery, e_array, q_array, vsa_area;
+
+  function automatic real array_current(real v, real time_now);
+    real lit, saturation, n_vt;
+    lit = (time_now < T_LIGHT) ? time_now / T_LIGHT : 1.0;
+    saturation = isc * $exp(-VOC_OVER_NVT);
+    n_vt = voc / VOC_OVER_NVT;
+    return lit * isc - saturation * ($exp(v / n_vt) - 1.0);
+  endfunction
+
+  // chains of cells in series, each cell adding vsa: parallel 4 x 1, serial-parallel 2 x 2, serial 1 x 4
+  task automatic set_mode(input bit mode_hi, input bit mode_lo);
+    if (mode_hi) begin
+      gain = 2; chain = 1; chains = 4;
+    end else if (mode_lo) begin
+      gain = 3; chain = 2; chains = 2;
+    end else begin
+      gain = 5; chain = 4; chains = 1;
+    end
+  endtask
+
+  // output charge of one chain at one clock edge, from vsa just before the edge
+  function automatic real chain_charge(real v, real vb);
+    real q, ceiling;
+    q = (gain * v - vb - chain * V_DROP) / (chain * R_CELL * 2.0 * F_CLOCK);
+    if (q < 0.0) q = 0.0;
+
+    // serial ceiling: the pair's gate drive is vsa less |Vtp|
+    if (chain > 1) begin
+      ceiling = C_FLY * (v - V_TP) * COMPLETED;
+      if (ceiling < 0.0) ceiling = 0.0;
+      if (q > ceiling) q = ceiling;
+    end
+    return q;
+  endfunction
+
+  // input charge beyond gain times the output: drivers from vsa, top-plate swing vout - vin
+  function automatic real loss_charge(real v, real vb);
+    real swing;
+    swing = (vb - v) / chain;
+    return N_CELLS * (C_DRIVE * v + C_TOP * swing) / 2.0;
+  endfunction
+
+  // cells whose flying capacitors hang on vsa between edges
+  function automatic real attached(int cells_on_input);
+    return 2.0 * cells_on_input * C_FLY;
+  endfunction
+
+  task automatic clock_edge();
+    real q_out, q_in, c_node;
+    c_node = C_IN + attached(chains);
+    if (burst_start) begin
+      // transition loss: every flying capacitor starts a burst empty
+      q_in = 2.0 * N_CELLS * C_FLY * vsa;
+      q_out = 0.0;
+      burst_start = 0;
+    end else begin
+      q_out = chains * chain_charge(vsa, vbat);
+      q_in = gain * q_out + loss_charge(vsa, vbat);
+    end
+    vsa = vsa - q_in / c_node;
+    vbat = vbat + q_out / C_BAT;
+    edges++;
+  endtask
+
+  initial begin
+    if (!$value$plusargs("isc=%f", isc) || !$value$plusargs("voc=%f", voc) || !$value$plusargs("vbat=%f", vbat_oc)) begin
+      $display("error: rcp_model needs +isc=, +voc= and +vbat=");
+      $fatal(1);
+    end
+
+    vsa = 0.0;
+    vbat = vbat_oc;
+    vk_held = 0.0;
+    smp = 0; decided = 0; full = 0; pumping = 0; burst_start = 0;
+    gain = 0; chain = 1; chains = 0; edges = 0;
+    q_battery = 0.0; e_battery = 0.0; e_array = 0.0; q_array = 0.0; vsa_area = 0.0;
+
+    for (step = 0; step * T_STEP < T_TO; step++) begin
+      real phase_in_window;
+      bit at_edge, at_rise;
+      t = step * T_STEP;
+      at_edge = step % STEPS_PER_EDGE == 0;
+      at_rise = step % (2 * STEPS_PER_EDGE) == 0;
+
+      // sampling window and decision
+      phase_in_window = t - T_WINDOW - T_SAMPLE * $floor((t - T_WINDOW) / T_SAMPLE);
+      smp = (t >= T_WINDOW) && (phase_in_window < W_WINDOW);
+      if (smp) begin
+        decided = 0;
+        vk_held = K_ARRAY * vsa;
+      end else if (t >= T_READY && t >= T_WINDOW && !decided && phase_in_window >= W_WINDOW + T_DECIDE) begin
+        set_mode(vk_held > K_HI * vbat + V_OFFSET, vk_held > K_LO * vbat + V_OFFSET);
+        decided = 1;
+        burst_start = 1;
+      end
+
+      // clock gate, with the charge stop strobed on every rising clk
+      if (at_rise)
+        full = K_STOP * vbat > V_TREF + V_OFFSET;
+      pumping = (t >= T_READY) && decided && !smp && !full;
+      if (pumping && at_edge)
+        clock_edge();
+
+      // array and battery between edges
+      i_array = array_current(vsa, t);
+      i_battery = (vbat - vbat_oc) / R_BAT;
+      vsa = vsa + i_array * T_STEP / (C_IN + (pumping ? attached(chains) : 0.0));
+      vbat = vbat - i_battery * T_STEP / C_BAT;
+
+      if (t >= T_FROM) begin
+        q_battery += i_battery * T_STEP;
+        e_battery += vbat * i_battery * T_STEP;
+        q_array += i_array * T_STEP;
+        e_array += vsa * i_array * T_STEP;
+        vsa_area += vsa * T_STEP;
+      end
+      #(T_STEP * 1e9);
+    end
+
+    if (e_array <= 0.0 || edges == 0 || vsa != vsa || vbat != vbat) begin
+      $display("error: rcp_model ran without pumping or lost its state");
+      $fatal(1);
+    end
+    $display("mode_gain = %0d", gain);
+    $display("pump_edges = %0d", edges);
+    $display("ibat_ua = %.4f", 1e6 * q_battery / (T_TO - T_FROM));
+    $display("iarray_ua = %.4f", 1e6 * q_array / (T_TO - T_FROM));
+    $display("vsa_v = %.4f", vsa_area / (T_TO - T_FROM));
+    $display("eff_pct = %.3f", 100.0 * e_battery / e_array);
+    $finish;
+  end
+
+endmodule
