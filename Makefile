@@ -13,6 +13,7 @@ include mk/flow.mk
 include mk/layout.mk
 include mk/records.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -1,0 +1,495 @@
+import argparse
+import csv
+import fnmatch
+import math
+import os
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import measure
+
+CONFIGS = ["signoff/isslightpump.toml", "signoff/rcp_cell.toml"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+RECORDS_HEADER = ["voc_v", "isc_ma", "vbat_v", "ratio", "mode_gain", "ibat_ua", "iarray_ua", "vsa_v", "eff_pct"]
+GAINS = {2: "parallel", 3: "serial-parallel", 5: "serial"}
+THRESHOLDS = (0.44, 0.66)
+CLOCK_PERIOD = 200e-9
+SEQUENCE_BENCH, SEQUENCE_FILE = "pump_pm", "whole.txt"
+COMMAND_SOURCES = {
+    "model": "model, on parameters from the extracted rcp_cell",
+    "logic": "RTL in Icarus",
+    "flow": "OpenROAD flow",
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_text(path, what):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {what} {path}: {error.strerror}")
+
+
+# configuration
+
+def read_config(path):
+    try:
+        config = tomllib.loads(read_text(path, "configuration"))
+        includes = config.get("include", [])
+        parts = [tomllib.loads(read_text(os.path.join(ROOT, include), "limits"))
+                 for include in ([includes] if isinstance(includes, str) else includes)] + [config]
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}")
+
+    kind = next((part["kind"] for part in parts if "kind" in part), None)
+    corners = [corner for part in parts for corner in part.get("corner", [])]
+    specs = [spec for part in parts for spec in part.get("spec", [])]
+    benches = {bench["name"]: bench for part in parts for bench in part.get("bench", [])}
+    layouts = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if kind is None or not corners or not specs:
+        raise DatasheetError(f"{path}: no kind, [[corner]] or [[spec]]")
+
+    # mismatch samples run at the typical corners unless a row names its own
+    everywhere = [corner["name"] for corner in corners]
+    typical = [corner["name"] for corner in corners if corner.get("process") == "tt"]
+    rows = []
+    for spec in specs:
+        try:
+            bench, _ = spec["figure"].split(".", 1)
+            rows.append({
+                "name": spec["name"],
+                "bench": bench,
+                "about": spec.get("about") or spec["name"],
+                "unit": spec.get("unit", ""),
+                "corners": spec.get("corners") or (typical if spec.get("samples") else everywhere),
+                "samples": spec.get("samples", 0),
+                "stretch": spec.get("stretch", False),
+            })
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{path}: [[spec]] {spec.get('name', '?')} has no name or BENCH.FIGURE")
+    return {
+        "name": config.get("name") or os.path.splitext(os.path.basename(path))[0],
+        "path": os.path.relpath(path, ROOT) if os.path.abspath(path).startswith(ROOT + os.sep) else path,
+        "kind": kind,
+        "corners": corners,
+        "rows": rows,
+        "benches": benches,
+        "layouts": layouts,
+    }
+
+
+def subcircuits():
+    """Subcircuits of design/ and the subcircuits that each one instantiates."""
+    children = {}
+    for name in sorted(os.listdir(os.path.join(ROOT, "design"))):
+        if name.endswith(".spice"):
+            text = read_text(os.path.join(ROOT, "design", name), "schematic")
+            current = None
+            for line in joined_lines(text):
+                words = line.split()
+                if words[0].lower() == ".subckt":
+                    current = words[1]
+                    children[current] = set()
+                elif words[0].lower() == ".ends":
+                    current = None
+                elif current and words[0][0] in "xX":
+                    children[current].add(words[-1])
+    return children
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck_masters(path, seen=None):
+    """Every subcircuit that a deck instantiates, through its own includes."""
+    seen = set() if seen is None else seen
+    if path in seen:
+        return set()
+    seen.add(path)
+    masters = set()
+    for line in joined_lines(read_text(path, "deck")):
+        words = line.split()
+        if words[0].lower() == ".include":
+            include = words[1].strip("\"'").replace("$ROOT", ROOT)
+            masters |= deck_masters(include if os.path.isabs(include) else os.path.join(ROOT, include), seen)
+        elif words[0][0] in "xX" and "=" not in words[-1]:
+            masters.add(words[-1])
+    return masters
+
+
+def holds(masters, cell, children):
+    pending = list(masters)
+    found = set()
+    while pending:
+        name = pending.pop()
+        if name == cell:
+            return True
+        if name not in found:
+            found.add(name)
+            pending.extend(children.get(name, ()))
+    return False
+
+
+def bench_sources(config, children):
+    """What each bench of a kind-models configuration simulates."""
+    sources = {}
+    for name, bench in config["benches"].items():
+        if "deck" in bench:
+            masters = deck_masters(os.path.join(ROOT, bench["deck"]))
+            drawn = [cell for cell in config["layouts"] if holds(masters, cell, children)]
+            sources[name] = "schematic" + "".join(f", extracted {cell}" for cell in drawn)
+        elif name in COMMAND_SOURCES:
+            sources[name] = COMMAND_SOURCES[name]
+        else:
+            raise DatasheetError(f"{config['path']}: no source is known for the command bench {name}")
+    return sources
+
+
+# signoff output
+
+def read_values(path, corners=None):
+    """Figures of values.csv, by row and then by the corner's name, as lists of (where, value, unit, netlist)."""
+    text = read_text(path, "figures")
+    table = list(csv.reader(text.splitlines()))
+    if not table or table[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    if len(table) < 2:
+        raise DatasheetError(f"{path}: no figures")
+    values = {}
+    for number, line in enumerate(table[1:], 2):
+        if len(line) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(line)} fields, not {len(VALUES_HEADER)}")
+        row, where, value, unit, netlist = line
+        try:
+            value = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: {value!r} is no number")
+        if not math.isfinite(value) or not row or not where:
+            raise DatasheetError(f"{path}:{number}: empty row name or place, or a value that is not finite")
+        corner = where.split()[0]
+        if corners is not None and corner not in corners:
+            raise DatasheetError(f"{path}:{number}: corner {corner!r} is not one of {', '.join(corners)}")
+        values.setdefault(row, {}).setdefault(corner, []).append((where, value, unit, netlist))
+    return values
+
+
+def read_status(path):
+    """Limit and status of each row of table.md, by the row's words."""
+    lines = [line.strip() for line in read_text(path, "table").splitlines() if line.strip()]
+    if len(lines) < 3 or split_cells(lines[0]) != TABLE_HEADER:
+        raise DatasheetError(f"{path}: not a signoff spec table")
+    status = {}
+    for number, line in enumerate(lines[2:], 3):
+        cells = split_cells(line)
+        if len(cells) != len(TABLE_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(cells)} cells, not {len(TABLE_HEADER)}")
+        status.setdefault(cells[0].replace(r"\|", "|"), []).append({"limit": cells[1], "status": cells[7]})
+    return status
+
+
+def split_cells(line):
+    if not (line.startswith("|") and line.endswith("|")):
+        return []
+    return [cell.strip() for cell in re.split(r"(?<!\\)\|", line[1:-1])]
+
+
+def read_pending(path):
+    pending = []
+    for line in read_text(path, "pending list").splitlines():
+        if line.strip():
+            key, _, reason = line.strip().partition(" ")
+            pending.append((key, reason.strip()))
+    return pending
+
+
+def is_pending(pending, config, row):
+    for key, _ in pending:
+        parts = key.split(":")
+        if len(parts) < 2 or parts[1] != "spec":
+            continue
+        names = (config, config.split("-")[0])
+        if not any(fnmatch.fnmatchcase(name, parts[0]) for name in names):
+            continue
+        if len(parts) == 2 or fnmatch.fnmatchcase(row, parts[2].split("/")[0]):
+            return True
+    return False
+
+
+def read_records(path):
+    lines = [line.split() for line in read_text(path, "model records").splitlines() if line.strip()]
+    if not lines or lines[0] != RECORDS_HEADER:
+        raise DatasheetError(f"{path}: header is not {' '.join(RECORDS_HEADER)}")
+    if len(lines) < 2:
+        raise DatasheetError(f"{path}: no records")
+    records = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(RECORDS_HEADER):
+            raise DatasheetError(f"{path}:{number}: {' '.join(words[4:]) or 'short row'}")
+        try:
+            record = dict(zip(RECORDS_HEADER, map(float, words)))
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: unparsed row {' '.join(words)}")
+        if not all(map(math.isfinite, record.values())):
+            raise DatasheetError(f"{path}:{number}: value that is not finite")
+        if int(record["mode_gain"]) not in GAINS or record["mode_gain"] != int(record["mode_gain"]):
+            raise DatasheetError(f"{path}:{number}: gain {record['mode_gain']:g} is no mode")
+        records.append(record)
+    return records
+
+
+# row table
+
+def figure_text(entries, samples):
+    numbers = [value for _, value, _, _ in entries]
+    if len(numbers) == 1:
+        return f"{numbers[0]:.4g}"
+    text = f"{min(numbers):.4g} to {max(numbers):.4g}"
+    return text + f" ({len(numbers)} samples)" if samples else text + f" ({len(numbers)} runs)"
+
+
+def row_table(config, folder, pending, partial):
+    spec = os.path.join(folder, config["name"], "spec")
+    corner_names = [corner["name"] for corner in config["corners"]]
+    values = read_values(os.path.join(spec, "values.csv"), corner_names)
+    status = read_status(os.path.join(spec, "table.md"))
+    known = {row["name"] for row in config["rows"]}
+    if unknown := sorted(set(values) - known):
+        raise DatasheetError(f"{spec}/values.csv: rows {', '.join(unknown)} are not in {config['path']}")
+
+    if config["kind"] == "models":
+        sources = bench_sources(config, subcircuits())
+
+    lines = []
+    for row in config["rows"]:
+        found = status.get(row["about"])
+        if not found:
+            if not partial:
+                raise DatasheetError(f"{spec}/table.md has no line for row {row['name']}; run signoff on the whole configuration")
+            limit, verdict = "", "not in this run"
+        else:
+            limit, verdict = found[0]["limit"], found.pop(0)["status"]
+        if is_pending(pending, config["name"], row["name"]):
+            verdict = f"not met, pending ({verdict})"
+
+        figures = values.get(row["name"], {})
+        cells = []
+        for corner in corner_names:
+            if corner in figures:
+                cells.append(figure_text(figures[corner], row["samples"]))
+            else:
+                cells.append("no figure" if corner in row["corners"] else "")
+
+        if config["kind"] == "models":
+            source = sources.get(row["bench"])
+            if source is None:
+                raise DatasheetError(f"{config['path']}: row {row['name']} names no [[bench]] {row['bench']}")
+        else:
+            netlists = {entry[3] for entries in figures.values() for entry in entries}
+            source = "extracted layout" if netlists == {"layout"} else ", ".join(sorted(netlists)) or "no figure"
+        lines.append([row["name"], row["about"], limit, row["unit"], *cells, source,
+                      verdict + " (stretch)" * (row["stretch"] and "stretch" not in verdict)])
+    return corner_names, lines
+
+
+def rst_cell(text):
+    text = text.replace("\\", "\\\\").replace("*", "\\*").replace("`", "\\`").replace("|", "\\|")
+    # a cell of punctuation alone (the unit %) reads as a section adornment
+    return "\\" + text if re.fullmatch(r"[^\w\s\\]+", text) else text
+
+
+def write_rows(path, folder, tables, partial):
+    lines = [f".. generated by doc/datasheet.py from {folder}"
+             + (", a partial run" if partial else "") + "; edit the generator, not this file", ""]
+    for config, (corners, rows) in tables:
+        lines += [f".. list-table:: {config['name']} ({config['path']}, kind {config['kind']}), "
+                  f"run {os.path.join(folder, config['name'])}",
+                  "   :header-rows: 1", ""]
+        header = ["row", "quantity", "limit", "unit", *corners, "simulated on", "status"]
+        for line in [header, *rows]:
+            lines.append(f"   * - {rst_cell(line[0])}")
+            lines += [f"     - {rst_cell(cell)}".rstrip() for cell in line[1:]]
+        lines.append("")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+# plots
+
+def pyplot():
+    # imported here so that the readers and their tests work where matplotlib is missing
+    try:
+        import matplotlib
+    except ImportError:
+        raise DatasheetError(f"matplotlib is missing in {sys.executable} (Debian package python3-matplotlib)")
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 7, "axes.titlesize": 7, "legend.fontsize": 6, "lines.linewidth": 0.8})
+    return plt
+
+
+def stamp(figure, source):
+    figure.text(0.995, 0.005, f"generated by doc/datasheet.py from {source}", ha="right", va="bottom",
+                fontsize=5, color="0.4")
+
+
+def period_average(time, value, period):
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+    grid = np.arange(time[0], time[-1] - period, period / 4)
+    return grid + period / 2, (np.interp(grid + period, time, charge) - np.interp(grid, time, charge)) / period
+
+
+def plot_sequence(path, table, supply, source):
+    time = measure.column(table, "time")
+    microseconds = 1e6 * time
+    plt = pyplot()
+    figure, (levels, current, logic) = plt.subplots(3, 1, sharex=True, figsize=(6, 3.5),
+                                                    gridspec_kw={"height_ratios": [3, 2, 2]})
+    for axis in (levels, current, logic):
+        axis.axvspan(*(1e6 * np.array(measure.WHOLE["window"])), color="0.9", lw=0)
+
+    levels.plot(microseconds, measure.column(table, "v(vsa)"), label="vsa")
+    levels.plot(microseconds, measure.column(table, "v(vbat)"), label="vbat")
+    levels.set_ylabel("V")
+    levels.legend(loc="center right", ncols=2)
+    levels.set_title(f"{SEQUENCE_BENCH}: power-up, trim, window (shaded) and pumping")
+
+    centre, average = period_average(time, measure.column(table, "i(vbatoc)"), CLOCK_PERIOD)
+    current.plot(1e6 * centre, 1e6 * average, color="C2")
+    current.set_ylabel("ibat, uA\n(200 ns avg)")
+
+    names = [("ready", "v(ready)"), ("decided", "v(xtop.xctrl.decided)"), ("mode[1]", "v(mode1)"), ("mode[0]", "v(mode0)")]
+    for offset, (label, name) in enumerate(reversed(names)):
+        logic.plot(microseconds, offset + 0.8 * measure.column(table, name) / supply, color="C3")
+    logic.set_yticks([offset + 0.4 for offset in range(len(names))], [label for label, _ in reversed(names)])
+    logic.set_xlabel("time, us")
+    logic.set_xlim(microseconds[0], microseconds[-1])
+
+    stamp(figure, source)
+    figure.tight_layout(rect=(0, 0.02, 1, 1), h_pad=0.3)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_ratio(path, records, source):
+    plt = pyplot()
+    figure, (current, efficiency) = plt.subplots(1, 2, figsize=(6, 3))
+    markers = {2: "o", 3: "s", 5: "^"}
+    currents = sorted({record["isc_ma"] for record in records})
+    for colour, isc in enumerate(currents):
+        for vbat in sorted({record["vbat_v"] for record in records}):
+            points = sorted((record for record in records if record["isc_ma"] == isc and record["vbat_v"] == vbat),
+                            key=lambda record: record["ratio"])
+            ratio = [record["ratio"] for record in points]
+            current.plot(ratio, [record["ibat_ua"] for record in points], color=f"C{colour}", lw=0.5)
+            efficiency.plot(ratio, [record["eff_pct"] for record in points], color=f"C{colour}", lw=0.5)
+            for record in points:
+                gain = int(record["mode_gain"])
+                current.plot(record["ratio"], record["ibat_ua"], markers[gain], color=f"C{colour}", ms=3)
+                efficiency.plot(record["ratio"], record["eff_pct"], markers[gain], color=f"C{colour}", ms=3)
+
+    for axis in (current, efficiency):
+        for threshold in THRESHOLDS:
+            axis.axvline(threshold, color="0.5", ls=":")
+        axis.set_xlabel("ratio 0.8 Voc / Vbat")
+    current.set_ylabel("battery current, uA")
+    efficiency.set_ylabel("efficiency, %")
+    handles = [plt.Line2D([], [], color=f"C{colour}", label=f"Isc {isc:g} mA") for colour, isc in enumerate(currents)]
+    handles += [plt.Line2D([], [], marker=markers[gain], ls="", color="0.3", ms=3, label=f"gain {gain}") for gain in GAINS]
+    current.legend(handles=handles, loc="upper left")
+    current.set_title("model: battery current in the chosen mode")
+    efficiency.set_title("model: battery power over array power")
+
+    stamp(figure, source)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_mode_map(path, records, source):
+    plt = pyplot()
+    currents = sorted({record["isc_ma"] for record in records})
+    arrays = sorted({record["voc_v"] for record in records})
+    batteries = sorted({record["vbat_v"] for record in records})
+    colours = {2: "#9ecae1", 3: "#fdd0a2", 5: "#a1d99b"}
+    figure, axes = plt.subplots(1, len(currents), sharey=True, figsize=(6, 3.5), squeeze=False)
+    for axis, isc in zip(axes[0], currents):
+        for record in records:
+            if record["isc_ma"] == isc:
+                column, line = batteries.index(record["vbat_v"]), arrays.index(record["voc_v"])
+                gain = int(record["mode_gain"])
+                axis.add_patch(plt.Rectangle((column - 0.5, line - 0.5), 1, 1, facecolor=colours[gain], edgecolor="white"))
+                axis.text(column, line, f"{gain}  ({record['ratio']:.2f})", ha="center", va="center", fontsize=5.5)
+        axis.set_xlim(-0.5, len(batteries) - 0.5)
+        axis.set_ylim(-0.5, len(arrays) - 0.5)
+        axis.set_xticks(range(len(batteries)), [f"{vbat:g}" for vbat in batteries])
+        axis.set_title(f"Isc {isc:g} mA")
+        axis.set_xlabel("battery, V")
+    axes[0][0].set_yticks(range(len(arrays)), [f"{voc:g}" for voc in arrays])
+    axes[0][0].set_ylabel("array Voc, V")
+    figure.suptitle("model: gain chosen in the window, with the ratio 0.8 Voc / Vbat", fontsize=7)
+
+    stamp(figure, source)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="datasheet.py")
+    parser.add_argument("run", nargs="?", default="build/signoff", help="signoff output folder")
+    parser.add_argument("--records", default="build/model/records.tt.txt", help="model records table")
+    parser.add_argument("--config", action="append", help="signoff configuration, once for each")
+    parser.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    parser.add_argument("--partial", action="store_true", help="allow rows that the run did not reach")
+    args = parser.parse_args(argv[1:])
+
+    try:
+        configs = [read_config(path) for path in args.config or [os.path.join(ROOT, path) for path in CONFIGS]]
+        pending = read_pending(args.pending)
+        records = read_records(args.records)
+        tables = [(config, row_table(config, args.run, pending, args.partial)) for config in configs]
+
+        models = [config for config in configs if SEQUENCE_BENCH in config["benches"]]
+        if not models:
+            raise DatasheetError(f"no configuration has the bench {SEQUENCE_BENCH}")
+        typical = next((corner for corner in models[0]["corners"] if corner["name"] == "tt"), None)
+        if typical is None:
+            raise DatasheetError(f"{models[0]['path']}: no corner tt")
+        whole = os.path.join(args.run, models[0]["name"], "spec", SEQUENCE_BENCH, "tt", SEQUENCE_FILE)
+        waveforms = measure.read_table(whole)
+        source = bench_sources(models[0], subcircuits())[SEQUENCE_BENCH]
+        pyplot()
+
+        os.makedirs(args.out, exist_ok=True)
+        write_rows(os.path.join(args.out, "datasheet_rows.rst"), args.run, tables, args.partial)
+        plot_sequence(os.path.join(args.out, "datasheet_sequence.png"), waveforms, typical["vdd"], f"{whole} ({source})")
+        plot_ratio(os.path.join(args.out, "datasheet_ratio.png"), records, f"{args.records} (model)")
+        plot_mode_map(os.path.join(args.out, "datasheet_modes.png"), records, f"{args.records} (model)")
+    except (DatasheetError, measure.MeasureError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

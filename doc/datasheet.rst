@@ -1,0 +1,485 @@
+isslightpump datasheet
+======================
+
+isslightpump is a reconfigurable switched-capacitor charger on SKY130 that charges a single Li-ion
+cell from a small solar array. Four cross-coupled voltage-doubler cells (rcp_cell) are connected in
+parallel (gain 2), serial-parallel (gain 3) or serial (gain 5). The gain follows fractional
+open-circuit-voltage sampling. Every 10 ms the pump stops for a 10 us window, the array settles to
+its open-circuit voltage Voc, a sample-and-hold takes k·Voc with k = 0.8, and two latched comparators
+compare it with 0.66 and 0.44 of the battery voltage. A third comparator stops the pump clock at the
+charge-stop threshold. At power-up the start-up logic (rcp_trim) trims the offset of each comparator
+and only then releases the pump clock.
+
+The circuit follows the published design "Sunlight-variation-adaptive charge pump circuit with
+self-reconfiguration for small-scale solar energy harvesting" (IEICE Electronics Express),
+sections 2 and 3.
+
+Block diagram
+-------------
+
+::
+
+    array                                                              battery
+    Isc, Voc --+-- vsa ------------------------------+             +-- vbat ------------------+-- vbsns
+    470 pF     |                                     |             |                          |
+               |      +------------- rcp_pump -------+-------------+-----------+              |
+               |      |  rcp_cell0 -- rcp_cell1 -- rcp_cell2 -- rcp_cell3      |              |
+               |      +----^ phase, park ---------^ en_in/ser/out[3:0] --------+              |
+               |           |                      |                                           |
+          div_array   rcp_clkgen <-- full     rcp_decode <-- hi, lo                     div_battery
+               | vk        ^ clk, ready, decided  ^ smp                                 | t66 t44 tld
+             rcp_sh -- vkh ------------------> rcp_cmp (hi) <-- t66 --------------------+
+                          +------------------> rcp_cmp (lo) <-- t44 --------------------+
+                                      full <-- rcp_cmp (ld) <-- tld --------------------+
+                                                     ^ tref <-- div_ref <-- vref 1.2 V
+           rcp_trim (SystemVerilog) -- trim codes, cal --> three rcp_cmp
+           rcp_bias, rcp_por --> every controller block
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - block
+     - devices
+     - function
+   * - rcp_cell
+     - g5v0d10v5, cap_mim_m3_1
+     - One doubler with two 20 pF flying capacitors of 12 MIM units each, its three reconfiguration
+       switches (S_in, S_ser, S_out) with their level shifters, the plate drivers and the rail
+       selector vh = max(vsa, vbat). The cell is drawn in Magic.
+   * - rcp_pump
+     - wiring
+     - Four cells. Cell 0 takes its series input from vsa and cell 3 from cell 2.
+   * - rcp_clkgen
+     - 1.8 V kit cells
+     - Glitch-free clock gate, enabled by ready and decided and not smp and not full. It drives
+       phase and park to the four cells and strobes the charge-stop comparator on every rising clk
+       edge.
+   * - rcp_decode
+     - 1.8 V kit cells
+     - Window synchroniser, mode strobe, mode registers, decided flag and the twelve switch enables.
+   * - rcp_sh
+     - 1.8 V, MIM
+     - Sample buffer A1, sample switch, 1 pF hold capacitor and hold buffer A2 (vkh).
+   * - rcp_cmp
+     - 1.8 V
+     - Preamp, StrongARM latch and set-reset latch, with a 5-bit trim DAC of about ±60 mV in 3.75 mV
+       steps. Three are used (hi, lo, ld).
+   * - div_array, div_battery, div_ref
+     - res_xhigh_po
+     - vk = 0.16·vsa, taps t66 = 0.132·vbsns, t44 = 0.088·vbsns and tld = 0.2·vbsns, and
+       tref = 0.844 V from vref.
+   * - rcp_bias, rcp_por
+     - 1.8 V
+     - Beta-multiplier current reference and power-on reset.
+   * - rcp_trim
+     - SystemVerilog
+     - Start-up successive-approximation offset search for the three comparators.
+
+Pins
+----
+
+The pins are those of the subcircuit rcp_top (design/rcp_top.spice). The trim interface pins connect
+rcp_trim, which is logic outside the SPICE netlist, and carry no analog load beyond kit buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 50
+
+   * - pin
+     - direction
+     - range
+     - function
+   * - vsa
+     - power in
+     - 0 to 4.0 V
+     - Array node and pump input, with 470 pF on the board
+   * - vbat
+     - power out
+     - 2.75 to 4.2 V
+     - Pump output to the cell
+   * - vbsns
+     - analog in
+     - 2.75 to 4.2 V
+     - Battery sense (Kelvin), top of div_battery
+   * - vref
+     - analog in
+     - 1.2 V
+     - Reference from the chip, source impedance up to 1 kOhm
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+     - Controller supply and ground
+   * - clk
+     - digital in
+     - 5 MHz
+     - Pump and logic clock
+   * - smp
+     - digital in
+     - 100 Hz
+     - Sampling clock, high for the 10 us window
+   * - ready
+     - digital out
+     -
+     - Trim finished, pump clock may run
+   * - mode1, mode0
+     - digital out
+     -
+     - Latched mode (mode[1] ratio above 0.66, mode[0] above 0.44)
+   * - full
+     - digital out
+     -
+     - Charge stop active
+   * - rst_n
+     - digital out
+     -
+     - Power-on reset to rcp_trim
+   * - cmp_hi, cmp_lo, cmp_ld
+     - digital out
+     -
+     - Comparator decisions to rcp_trim (cmp_ld is full)
+   * - trim_ready
+     - digital in
+     -
+     - ready from rcp_trim, buffered out as ready
+   * - cal
+     - digital in
+     -
+     - Trim in progress, shorts each comparator input to its reference side
+   * - c_hi4..0, c_lo4..0, c_ld4..0
+     - digital in
+     -
+     - Trim codes of the three comparators
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - array open-circuit voltage Voc
+     - 1.3 to 4.0 V
+   * - battery voltage
+     - 2.75 to 4.2 V
+   * - supply vdd
+     - 1.71 to 1.89 V
+   * - junction temperature
+     - -40 to 85 C
+   * - pump clock clk
+     - 5 MHz
+   * - sampling clock smp
+     - 100 Hz, high for 10 us
+   * - reference vref
+     - 1.2 V
+
+The corners of the sign-off configurations are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
+high resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors).
+
+Modes
+-----
+
+The ratio is k·Voc/Vbat with k = 0.8. The mode comparators decide on the sampled k·Voc against taps
+of the battery sense, so the thresholds are fixed fractions of vbsns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - gain
+     - ratio
+     - mode[1], mode[0]
+     - en_in, cells 0 1 2 3
+     - en_ser
+     - en_out
+   * - parallel
+     - 2
+     - above 0.66
+     - 1, x
+     - 1 1 1 1
+     - 1 0 0 0
+     - 1 1 1 1
+   * - serial-parallel
+     - 3
+     - 0.44 to 0.66
+     - 0, 1
+     - 1 0 1 0
+     - 1 1 0 1
+     - 0 1 0 1
+   * - serial
+     - 5
+     - below 0.44
+     - 0, 0
+     - 1 0 0 0
+     - 1 1 1 1
+     - 0 0 0 1
+   * - window, or not yet decided
+     -
+     -
+     -
+     - 0 0 0 0
+     - 0 0 0 0
+     - 0 0 0 0
+
+S_in connects vsa to a cell's vin, S_ser the previous cell's vout to vin, and S_out vout to vbat.
+The S_ser of cell 0 is in parallel with its S_in. A switch is on with its gate at vss and off with
+its gate at vh. Every switch gate is held at vh from the vh side until a level-shifted rst_n
+releases it, so the switches stay off while vdd is absent or low.
+
+Operation
+---------
+
+Start-up and sampling sequence
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The battery is present before vdd. rcp_por holds rst_n low until vdd and the bias are up. rcp_trim
+then sets cal, shorts each comparator input to its reference side and runs five successive
+approximation steps of two clk cycles each. ready rises 13 clk cycles after rst_n, and mode strobes
+are ignored until then.
+
+At each rise of smp the pump clock stops with both bottom plates of every cell parked low, decided
+is cleared and every switch turns off. The array settles towards Voc and A1 tracks vk onto the hold
+capacitor. At the fall of smp the sample switch opens and the two mode comparators are strobed once.
+The mode registers load one clk after the strobe and decided rises one clk later, so the enables
+only ever turn on from all-off. The pump clock then runs until the next window or until full is
+asserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - testbench time
+     - events
+   * - power-up
+     - 0 to 2 us
+     - vdd ramps in 1 us with the battery on, bias starts, rst_n rises
+   * - trim
+     - until ready
+     - cal high, five SAR steps for each comparator, ready rises
+   * - window
+     - 5.5 to 15.5 us
+     - smp high, pump stopped and parked, switches off, vsa settles to Voc
+   * - decision
+     - 15.5 to 16.5 us
+     - strobe, mode registers, decided, switches take the new mode
+   * - pumping
+     - to 46 us
+     - clock released, charge-stop comparator strobed on every rising clk edge
+
+.. figure:: datasheet_sequence.png
+
+   Start-up and window of pump_pm (ratio 0.75, Isc 1 mA, into 4.2 V) at tt, from the waveforms of
+   the signoff run named in the figure. The circuit is the schematic with the extracted rcp_cell.
+   The window is shaded, and the battery current is averaged over one clk period.
+
+Charge stop
+~~~~~~~~~~~
+
+The charge-stop comparator compares tld = 0.2·vbsns with tref. Its threshold is centred at 4.220 V
+with the trim code at its ideal value, to leave room for mismatch inside the limit. While full is
+asserted the pump clock is parked. The mode switches stay on and there is no hysteresis yet (see
+Open items).
+
+Electrical characteristics
+--------------------------
+
+The table below is generated by ``make datasheet`` (doc/datasheet.py) from the output of
+``signoff run`` on both configurations: signoff/isslightpump.toml (kind models) and
+signoff/rcp_cell.toml (kind analog, the drawn doubler cell). Its first line names the run folder.
+Each figure is given at every corner that its row applies to. Mismatch rows give the least and
+greatest of their 20 fixed-seed samples at tt. The status column is signoff's verdict, and a row that
+stands in signoff/pending reads "not met, pending". The efficiency row is a stretch row and gates
+nothing.
+
+.. include:: datasheet_rows.rst
+
+Source of each figure
+~~~~~~~~~~~~~~~~~~~~~
+
+The column "simulated on" says what produced each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - rows
+   * - schematic, extracted rcp_cell
+     - Every bench of signoff/isslightpump.toml that holds the doubler cell (pump_pm, pump_spm,
+       pump_sm, r2_window, dr1_novdd, cell_pm, r4_brownout). rcp_cell has its layout key in that
+       configuration, so these benches simulate the cell extracted with its capacitance and the rest
+       of the circuit as schematic, with junction areas and estimated wire loads.
+   * - schematic
+     - Block benches that hold no doubler cell (charge_stop, offset, sh_loop, startup).
+   * - extracted layout
+     - The row of signoff/rcp_cell.toml, where the drawn cell alone is judged after DRC and LVS.
+   * - model, on parameters from the extracted rcp_cell
+     - The rows of the model bench (model/bench.py). It characterises one extracted cell, runs the
+       pump forced to parallel mode at ratio 0.75 on transistors, and runs the real-number model
+       (model/rcp_model.sv) on the extracted parameters.
+   * - RTL in Icarus, OpenROAD flow
+     - The rows of rcp_trim's self-checking testbench, its reset test and its routed flow.
+
+Real-number model
+-----------------
+
+The model plots come from ``make model-records``, which runs the model bench at one corner and the
+model over Voc from 1.3 to 4.0 V, Isc of 0.25, 0.5 and 1 mA and a battery of 2.75, 3.6 and 4.2 V
+(build/model/records.tt.txt at tt). They are model figures, not transistor figures. The model's
+agreement with the transistors is held by row model_agreement at ratio 0.75 in parallel mode only.
+
+.. figure:: datasheet_ratio.png
+
+   Battery current and efficiency of the model against the ratio 0.8·Voc/Vbat in the mode that the
+   model chooses. The dotted lines are the thresholds 0.44 and 0.66.
+
+.. figure:: datasheet_modes.png
+
+   Gain chosen by the model over Voc and battery voltage, for each Isc, with the ratio in each cell.
+
+Layout
+------
+
+rcp_cell is drawn by layout/rcp_cell.tcl from the kit's generators (``make layout``). The two flying
+capacitors are interleaved unit by unit from 24 MIM units of 30 um, and the cross-coupled pairs are
+placed common-centroid. DRC (the kit's KLayout deck and Magic) and LVS are checks of
+``signoff run signoff/rcp_cell.toml``.
+
+.. figure:: rcp_cell_layout.png
+
+   Layout of rcp_cell.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at the crossings of the specification's ranges
+and the whole circuit at the ends of the array and battery ranges, outside CI. The cases and their
+figures are kept in the Crossings section of doc/design_review.rst. Every block works at every
+crossing. The only row missed there is dr2_pin_charge, as at the corners, and the top plates in
+serial mode into a 2.75 V battery at Voc 1.3 V rise beyond the 0.4 V held at 4.2 V (Open items,
+r3_low_battery).
+
+Design-review cases
+-------------------
+
+Each case of doc/design_review.rst is covered by a row of the table above or by a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - case
+     - subject
+     - row or run
+   * - DR1
+     - battery drain with vdd absent
+     - dr1_battery_leak
+   * - DR2
+     - charge returned through the PMOS pair
+     - dr2_pin_charge (pending)
+   * - DR3
+     - clock drive at low vsa, ss, -40 C
+     - sm_current, ``make crossings`` at Voc 1.3 V
+   * - DR4
+     - mode change between windows, window during trim
+     - dr4_sp, dr4_ps, dr4_trim in ``make records``
+   * - DR5
+     - window at Voc 4.0 V after pumping
+     - r2_wells, dr5_window in ``make records``, vh_selector_dead_zone (pending)
+   * - DR6
+     - low Isc in the window
+     - dr6_isc250, dr6_isc100 in ``make records``, r6_light_drop (pending)
+   * - DR7, R1
+     - CPU time of the whole-circuit runs
+     - dr7_cpu_budget (pending)
+   * - DR8
+     - charge-stop centre and mismatch
+     - charge_stop, charge_stop_mismatch
+   * - DR9
+     - controller current
+     - controller_current
+   * - DR10
+     - serial-mode operating point
+     - sm_current
+   * - SR1
+     - top-plate excursion
+     - sr1_top_plate_over, sr1_top_plate_under, sr1_burst_start (pending)
+   * - SR2
+     - pump rows on the extracted cell
+     - cell_current, and the layout key of rcp_cell in signoff/isslightpump.toml
+   * - R2
+     - initial solution at Voc 4.0 V into 2.75 V
+     - r2_mode, r2_wells, r2_start
+   * - R3
+     - top plates in the stepped-up modes
+     - r3_spm_top_plate, r3_sm_top_plate, r3_low_battery (pending)
+   * - R4
+     - brown-out while pumping
+     - r4_lowest_node
+   * - C5
+     - hold pull-up current from the battery
+     - dr1_battery_leak
+   * - R8
+     - Voc 1.3 V at ss_cold
+     - ``make crossings``, part crossings-whole
+   * - R11
+     - sequence of the whole-circuit runs
+     - r11_* rows
+   * - R5, R6, R7, R9
+     - charge-stop latch, light drop, trim over temperature, open battery sense
+     - r5_charge_stop, r6_light_drop, r7_trim_temperature, r9_open_sense (pending)
+
+Open items
+----------
+
+Every requirement that is not met yet stands in signoff/pending with its reason. The list below
+summarises it. Rows of the table above that are named there read "not met, pending".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - reason
+   * - datasheet
+     - The plots and the row table have not been generated from a full signoff run of both
+       configurations yet.
+   * - r11_spm_window_current, r11_sm_window_current
+     - At ss_cold the power-on reset releases inside the first window, and recharging vh from the
+       battery exceeds the window current limit for a few tens of nanoseconds. It is not reduced
+       yet.
+   * - dr2_pin_charge
+     - The charge returned at the battery pin each period includes the parasitic capacitance of the
+       drawn cell, and exceeds the limit at tt and ff_hot.
+   * - sr1_burst_start
+     - The kit's parasitic bipolars are not in rcp_cell, and at the first edge of a burst from a
+       high vsa a top plate forward biases the PMOS drain junction.
+   * - vh_selector_dead_zone
+     - The two-PMOS selector leaves vh below the higher rail while vsa and vbat are within a
+       threshold of each other, and the selector's own sources are forward biased at the start of a
+       window into a 2.75 V battery.
+   * - parked_plate_leak
+     - With the clock parked and the parallel-mode switches on, current flows from vbat into vsa
+       through both pairs.
+   * - bias_unit_current
+     - A bias unit inside rcp_cmp carries more than the bias contract, so each comparator draws more
+       than planned.
+   * - start_check_short_benches
+     - Only the whole-circuit benches check the initial solution against the rails.
+   * - r5_charge_stop
+     - The charge stop leaves the mode switches on and has no hysteresis. Its latch and runs are not
+       built.
+   * - r6_light_drop
+     - The live check of vsa against the chosen gain is not built, and the battery loses current at
+       low Isc.
+   * - r7_trim_temperature
+     - The charge-stop trim is taken once at start-up. The re-trim in every window is not built.
+   * - r9_open_sense
+     - The pull-up from vbat to vbsns and its run are not built.
+   * - dr7_cpu_budget
+     - A whole-circuit run and the signoff run exceed their CPU budgets.
+   * - r3_low_battery
+     - In serial mode at Voc 1.3 V into a 2.75 V battery the top plates exceed the 0.4 V held at
+       4.2 V.
+   * - crossings_whole
+     - The whole circuit at Voc 4.0 V into a 4.2 V battery is not recorded yet.
