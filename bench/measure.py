@@ -127,6 +127,8 @@ def whole_circuit(table, supply):
         "decided_edges": count_edges(time, decided, supply, time[0], time[-1]),
         "mode1_edges": count_edges(time, mode1, supply, time[0], time[-1]),
         "mode0_edges": count_edges(time, mode0, supply, time[0], time[-1]),
+        "early_edges": sum(count_edges(time, signal, supply, time[0], WHOLE["window"][1])
+                           for signal in (decided, mode1, mode0)),
         "irev_window_ua": 1e6 * largest_average(time, into_ip, 50e-9, *WHOLE["window"]),
         "top_over_v": top_plate_over(table, start, stop),
     }

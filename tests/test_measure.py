@@ -59,6 +59,7 @@ def test_whole_circuit_case():
     assert figures["eff_pct"] == pytest.approx(50.4, rel=0.01)
     assert figures["vsa_v"] == pytest.approx(2.5, rel=0.001)
     assert (figures["decided_edges"], figures["mode1_edges"], figures["mode0_edges"]) == (1, 0, 1)
+    assert figures["early_edges"] == 0
     assert figures["irev_window_ua"] == pytest.approx(7, rel=0.01)
     assert figures["top_over_v"] == pytest.approx(0.25, abs=0.005)
 
@@ -70,6 +71,16 @@ def test_whole_circuit_flags_a_flipping_register():
     figures = measure.whole_circuit(table, supply=1.8)
     assert figures["mode1_edges"] == 2
     assert figures["mode_gain"] == 3
+
+
+@pytest.mark.parametrize("rise, early", [(3e-6, 1), (15.4e-6, 1), (15.6e-6, 0), (30e-6, 0)])
+def test_register_loaded_before_the_strobe(rise, early):
+    table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
+    time = table["time"]
+    table["v(mode0)"] = np.where(time > rise, 1.8, 0.0)
+    figures = measure.whole_circuit(table, supply=1.8)
+    assert figures["mode0_edges"] == 1
+    assert figures["early_edges"] == early
 
 
 def test_missing_column_fails():
