@@ -7,6 +7,9 @@ xctrl vsa vbsns vref clk smp trim_ready cal
 + cmp_hi cmp_lo full_int rst_int mode1_int mode0_int phase park
 + en_in0 en_in1 en_in2 en_in3 en_ser0 en_ser1 en_ser2 en_ser3 en_out0 en_out1 en_out2 en_out3 vdd vss rcp_ctrl
 
+* an open vbsns follows vbat, so that the charge still stops
+xsense vbat vbsns vss rcp_sense
+
 xpump vsa vbat phase park en_in0 en_in1 en_in2 en_in3 en_ser0 en_ser1 en_ser2 en_ser3
 + en_out0 en_out1 en_out2 en_out3 rst_int vdd vss rcp_pump
 

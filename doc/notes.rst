@@ -206,8 +206,12 @@ Window current at ss_cold
    The current from the battery into the IP in the window, as a raw peak, read 70 uA at ss_cold
    from a pulse of a few nanoseconds at the window's start, 0.2 pC in all, so the rows take the
    largest 50 ns average instead. That average still gives 42 and 46 uA at ss_cold in the
-   serial-parallel and serial runs, for about 70 ns after the window opens; the path is not found
-   yet.
+   serial-parallel and serial runs. A run that saved every node (serial-parallel conditions,
+   ss_cold, extracted cell) shows the source: the power-on reset releases at 5.55 us, after the
+   window has opened at 5.5 us. The four release latches then flip, hold falls from 4.2 V against
+   the cross-coupled PMOS, vh of each cell sags from 4.2 to 3.8 V, and the selectors recharge it
+   from the battery within about 30 ns, about 3 pC in all. At tt and ff_hot the reset releases
+   before the window and the same charge falls outside it. The charge is not reduced yet.
 
 Pin charge on the extracted cell
    The cell bench read the charge returned through the PMOS pair from the pair's device currents,
@@ -220,6 +224,46 @@ Flying capacitor units
    With 28.7 um MIM units the extracted cell gave 72.3 uA at ff_hot against the 75 uA of
    cell_current, and 76.9 uA on the schematic without wire loads. Units of 30 um, the generator's
    limit, give 80.96 uA at ff_hot on the extracted cell.
+
+Where the time of a whole-circuit run goes
+   pump_pm at tt with the default tolerances (trtol 1 under XSPICE, KLU, 5 ns maximum step) took
+   56,400 time points, 13,200 of them rejected, and 265,000 Newton iterations. Three quarters of
+   the CPU time is device evaluation of the 1,135 MOSFETs. Each clock edge costs about 85 time
+   points, so a pumping period takes 224 and an idle one in the window 112. With the trim's
+   bridges and co-simulation replaced by fixed codes the iteration count was the same (103,400
+   against 103,200 at chgtol 1e-12), so the XSPICE devices cost time only through trtol.
+
+Tolerances that changed a decision
+   A larger charge floor of the truncation-error test (chgtol, default 1e-14) removes most of the
+   points at each edge, which the femtofarad nodes inside the kit cells and the extracted cell set.
+   At chgtol 1e-11 pump_pm needed 14,600 points and 81,700 iterations instead of 265,000, with vsa
+   within 0.01%. The same setting in the serial run needed 157,000 iterations, 14 per point while
+   pumping, and mode[1] rose at the strobe's own clock edge and fell one clock later. At chgtol
+   1e-12 with fixed trim codes, and at chgtol 1e-11 with abstol 1e-10, a mode register changed state
+   at 2.5 us with its clock held low. The trapezoidal rule rang from step to step on the inner nodes
+   of the kit flip-flop, which carry no junction or wire capacitance in the kit netlist, and one node
+   of the slave latch reached 8.6 V. A damped rule (xmu 0.4) removed that flip in all three runs,
+   but cost a quarter more iterations, and in the serial and serial-parallel runs the pump then
+   delivered no current after the decision (vsa stayed at 1.59 V in the serial run) although ready
+   and decided were high and full low. That cause was not traced. A maximum step of 10 or 20 ns saved points but added iterations, and
+   trtol 7 moved the battery current at Voc 4.0 V into 2.75 V by 1.7%. In charge_stop, chgtol 1e-11
+   moved the trim code by one step (4.2294 V against 4.2202 V) for a 13% saving. Every setting
+   that halved the CPU time loaded a register wrongly, moved a figure by more than 1% or stopped
+   the pump in at least one of these runs, so the benches keep the default tolerances.
+
+Margin of the charge stop in the pump benches
+   The pump benches charge a 4.2 V battery while the charge stop sits at 4.229 V at tt, about 1.5
+   trim steps of the stop comparator above it, and the lowest of the 20 mismatch samples stops at
+   4.204 V. A trim that lands one or two codes lower still meets charge_stop (4.15 to 4.25 V) but
+   stops the pump at 4.2 V, so the battery-current rows of those benches depend on the trim's last
+   decision.
+
+Strobe against its own clock edge
+   The mode registers load through a kit clock gate whose enable is the strobe, and the strobe
+   rises a clock-to-output delay after the clk edge that the gate must not pass. Only that delay
+   and an and2b separate them, so a coarse step around the edge let the gate pass it in the
+   serial run above. Generating the strobe from flip-flops on the falling edge would give half a
+   period of margin; it is not built yet.
 
 Drawn cell
 ----------
