@@ -163,7 +163,12 @@ ff_hot in ``signoff run``.
        The clock gates were kept.
      - Not met (pending). CPU per bench and the CI wall time in README.md. With trtol 7 and the old
        registers decided had 15 edges and 14.7 mA flowed into the IP in the window; rows r11_* now
-       catch such a run.
+       catch such a run. A profile of pump_pm at tt (56,400 time points, 265,000 iterations, three
+       quarters of the time in device evaluation) and the tolerance runs that followed (chgtol,
+       abstol, maximum step, a damped trapezoidal rule) are in doc/notes.rst. chgtol 1e-11 cut the
+       iterations to 81,700 with the averages within 0.01%, but a mode register loaded twice in the
+       serial run, and with the damped rule the serial runs did not pump after the decision. The
+       default tolerances stay.
    * - R2
      - fatal
      - At ff_hot with Voc 4.0 V, Isc 1 mA and the battery at 2.75 V the initial solution put
@@ -216,8 +221,18 @@ ff_hot in ``signoff run``.
        the largest 50 ns average of the current from the battery into the IP in the window.
      - Rows r11_*: one edge of decided and of each mode register in every run. The current into
        the IP in the window is under 0.1 uA at tt and ff_hot, but 9.7, 42.0 and 46.0 uA at ss_cold
-       in the parallel, serial-parallel and serial runs, for about 70 ns after the window opens
-       (pending).
+       in the parallel, serial-parallel and serial runs (pending). At ss_cold the power-on reset
+       releases at 5.55 us, inside the first window, and the cells' release latches draw about
+       3 pC from the battery to recharge vh (doc/notes.rst). Rows r11_*_early: no edge of
+       decided or of a mode register before the first window closes.
+   * - R9
+     - serious
+     - With vbsns open the divider floats and the charge never stops.
+     - rcp_sense, a 20 kOhm res_xhigh_po pull-up from vbat to vbsns inside rcp_top. It shifts the
+       stop by the ratio of 20 kOhm to the 20.6 MOhm string.
+     - Row r9_open_sense (charge_stop with vbsns open on the pull-up, schematic): 4.2351, 4.2362
+       and 4.2152 V at tt, ss_cold and ff_hot (signoff sim), against 4.229, 4.235 and 4.214 V for
+       charge_stop with the sense on the pin.
 
 Crossings
 ---------
