@@ -36,6 +36,8 @@ xbufsmp smpsrc 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 .nodeset v(xtop.xctrl.xdivarr.rt)=0 v(xtop.xctrl.vk)=0 v(xtop.xctrl.xdivarr.rb)=0
 .nodeset v(xtop.xctrl.xbias.ns)=0 v(xtop.xctrl.xbias.nr)=0
 .nodeset v(xtop.xctrl.xpor.rt1)=0 v(xtop.xctrl.xpor.g)=0 v(xtop.xctrl.xpor.rb1)=0
+.nodeset v(xtop.xctrl.xsh.xa1.xamp.o1)=0 v(xtop.xctrl.xsh.xa1.xamp.oz)=0
+.nodeset v(xtop.xctrl.xsh.xa2.xamp.o1)=0 v(xtop.xctrl.xsh.xa2.xamp.oz)=0
 .include $ROOT/design/rcp_pump.spice
 .include $ROOT/design/rcp_ctrl.spice
 .include $ROOT/design/rcp_top.spice

@@ -78,7 +78,8 @@ CPU time of one run, one thread, from the CI run that made the table:
 |---|---|---|
 | pump_pm, pump_spm, pump_sm | 38 to 46 min | 9 |
 | r2_window | 9 to 10 min | 3 |
-| charge_stop | about 1 min | 23, and 3 under the planted divider fault |
+| charge_stop, r9_open_sense | about 1 min | 23 and 3, and 3 under the planted divider fault |
+| model (cell fit, four-cell pump, model) | about 1 min | 3, and 3 under the planted capacitor fault |
 | offset | about 1 min | 20 |
 | cell_pm, r4_brownout | about 25 s | 3 each, and 3 of cell_pm on the drawn cell alone |
 | startup, dr1_novdd, sh_loop | 2 to 15 s | 3 each |
@@ -102,7 +103,9 @@ The tests, as CI runs them (the measurement scripts under pytest and the trim lo
 `make BENCH CORNER=ss_cold` runs any bench at another corner, and `bash .ci/run` runs everything that CI runs.
 `make layout` draws the doubler cell into build/layout/, `make records` runs the design-review cases that
 are too long for CI (two windows with a mode change, a window at Voc 4.0 V after pumping into 2.75 V, two
-windows at low Isc), and `make crossings` runs the block benches at the crossings of the ranges and the
+windows at low Isc), `make model-records` runs the real-number model over the array, light and battery
+ranges on parameters fitted at tt, `make datasheet` makes the datasheet's table and plots from a finished
+signoff run, and `make crossings` runs the block benches at the crossings of the ranges and the
 whole circuit at the ends of the array and battery ranges. Their figures are kept in
 doc/design_review.rst.
 
@@ -111,7 +114,8 @@ doc/design_review.rst.
 The project needs `signoff`, the sign-off command of this design environment, with ngspice 45 (with
 XSPICE and Icarus co-simulation), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT` and, for the trim
 logic's flow, OpenROAD-flow-scripts under `$FLOW_HOME`, and Magic for the drawn cell. Python 3 with numpy and pytest runs the
-measurement scripts; `.ci/run` installs them from the Debian packages where they are missing.
+measurement scripts; `.ci/run` installs them from the Debian packages where they are missing. The
+datasheet's plots need matplotlib (Debian python3-matplotlib), outside CI.
 
 Only a run of `signoff run` on a configuration of signoff/ whose last line is SIGNOFF PASS is signed off.
 Every requirement that is not met yet is listed with its reason in `signoff/pending`.
@@ -123,7 +127,8 @@ Every requirement that is not met yet is listed with its reason in `signoff/pend
 | design/ | one SPICE subcircuit a block |
 | layout/ | the Magic script that draws rcp_cell, and the script that pictures it |
 | rtl/ | the start-up trim search and its co-simulation wrapper |
+| model/ | the real-number model of the charger, its parameter fit and the model bench |
 | bench/ | ngspice testbenches and their Python measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, logic testbenches, test cases and planted faults |
-| doc/ | design review, design notes, layout picture |
+| doc/ | datasheet and its generator, design review, design notes, layout picture |
