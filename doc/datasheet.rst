@@ -72,6 +72,9 @@ Block diagram
    * - rcp_bias, rcp_por
      - 1.8 V
      - Beta-multiplier current reference and power-on reset.
+   * - rcp_sense
+     - res_xhigh_po
+     - 20 kOhm pull-up from vbat to vbsns, so that an open sense input still stops the charge.
    * - rcp_trim
      - SystemVerilog
      - Start-up successive-approximation offset search for the three comparators.
@@ -101,7 +104,7 @@ rcp_trim, which is logic outside the SPICE netlist, and carry no analog load bey
    * - vbsns
      - analog in
      - 2.75 to 4.2 V
-     - Battery sense (Kelvin), top of div_battery
+     - Battery sense (Kelvin), top of div_battery, 20 kOhm to vbat inside the IP
    * - vref
      - analog in
      - 1.2 V
@@ -425,9 +428,12 @@ Each case of doc/design_review.rst is covered by a row of the table above or by 
    * - R11
      - sequence of the whole-circuit runs
      - r11_* rows
-   * - R5, R6, R7, R9
-     - charge-stop latch, light drop, trim over temperature, open battery sense
-     - r5_charge_stop, r6_light_drop, r7_trim_temperature, r9_open_sense (pending)
+   * - R9
+     - open battery sense
+     - r9_open_sense (rcp_sense, a 20 kOhm pull-up from vbat to vbsns)
+   * - R5, R6, R7
+     - charge-stop latch, light drop, trim over temperature
+     - r5_charge_stop, r6_light_drop, r7_trim_temperature (pending)
 
 Open items
 ----------
@@ -441,13 +447,10 @@ summarises it. Rows of the table above that are named there read "not met, pendi
 
    * - item
      - reason
-   * - datasheet
-     - The plots and the row table have not been generated from a full signoff run of both
-       configurations yet.
    * - r11_spm_window_current, r11_sm_window_current
      - At ss_cold the power-on reset releases inside the first window, and recharging vh from the
-       battery exceeds the window current limit for a few tens of nanoseconds. It is not reduced
-       yet.
+       battery exceeds the window current limit for a few tens of nanoseconds (about 3 pC). It is
+       not reduced yet.
    * - dr2_pin_charge
      - The charge returned at the battery pin each period includes the parasitic capacitance of the
        drawn cell, and exceeds the limit at tt and ff_hot.
@@ -474,10 +477,10 @@ summarises it. Rows of the table above that are named there read "not met, pendi
        low Isc.
    * - r7_trim_temperature
      - The charge-stop trim is taken once at start-up. The re-trim in every window is not built.
-   * - r9_open_sense
-     - The pull-up from vbat to vbsns and its run are not built.
    * - dr7_cpu_budget
-     - A whole-circuit run and the signoff run exceed their CPU budgets.
+     - A whole-circuit run and the signoff run exceed their CPU budgets. Every tolerance setting
+       that halved the time changed a decision of the circuit in at least one run
+       (doc/notes.rst), so the default tolerances stay.
    * - r3_low_battery
      - In serial mode at Voc 1.3 V into a 2.75 V battery the top plates exceed the 0.4 V held at
        4.2 V.

@@ -265,6 +265,22 @@ Strobe against its own clock edge
    serial run above. Generating the strobe from flip-flops on the falling edge would give half a
    period of margin; it is not built yet.
 
+Model bench
+-----------
+
+Pump started on a rising array
+   With the clock started at 1 us, while vsa was still rising from the dark, the four-cell pump
+   held vsa at 1.28 V and delivered about 1 uA, and the array's 1 mA went into the input
+   capacitance and the cells. In the whole circuit the pump starts only after a window, with vsa at
+   Voc. The model bench now starts the clock at 3 us, once the array has settled, and averages from
+   4.6 to 6.6 us.
+
+Planted capacitor fault outside the fit
+   With the flying-capacitor units planted at 15 um the cell's output current at the seven fit
+   points was no longer linear in the overdrive, so the fit stopped with an error at tt and ff_hot
+   and the fault gave no figure. Units of 20 um give 8.58, 7.86 and 9.28 kOhm at tt, ss_cold and
+   ff_hot against the 7.5 kOhm of cell_resistance (signoff sim on the patched copy).
+
 Drawn cell
 ----------
 

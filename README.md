@@ -35,7 +35,8 @@ self-reconfiguration for small-scale solar energy harvesting" (IEICE Electronics
 Figures from `signoff run signoff/isslightpump.toml` in CI, at tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -40 C) and ff_hot (ff, 1.89 V, 85 C). The doubler cells are the drawn rcp_cell, extracted with its
 capacitance (extracted); the rest of the circuit is schematic. Mismatch rows are 20 samples with
-fixed seeds at tt. The real-number model is not built yet.
+fixed seeds at tt. The model rows compare the real-number model (model/rcp_model.sv), on parameters
+fitted to the drawn cell at the same corner, with the four extracted cells pumping in parallel mode.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
@@ -47,6 +48,7 @@ fixed seeds at tt. The real-number model is not built yet.
 | pump efficiency at ratio 0.75 | 75.7% | 77.4% | 73.9% | | pump_pm |
 | array voltage while pumping at ratio 0.75 | 2.32 V | 2.29 V | 2.35 V | | pump_pm |
 | edges of decided and of each mode register, every pump run | 1 | 1 | 1 | at most 1 | pump_* |
+| edges of decided and the mode registers before the first window closes | 0 | 0 | 0 | none | pump_* |
 | current into the IP in the window, largest 50 ns average (pm, spm, sm) | 0.04, 0.03, 0.03 uA | 9.7, 42.0, 46.0 uA | 0.05, 0.08, 0.08 uA | at most 10 uA | pump_* |
 | largest top-plate excursion above vout, four cells (spm, sm) | 0.08, 0.21 V | 0.10, 0.37 V | 0.09, 0.10 V | at most 0.4 V | pump_spm, pump_sm |
 | charge-stop threshold | 4.229 V | 4.235 V | 4.214 V | 4.15 to 4.25 V | charge_stop |
@@ -57,6 +59,10 @@ fixed seeds at tt. The real-number model is not built yet.
 | Voc 4.0 V, Isc 1 mA, battery 2.75 V: gain, switch-well forward bias | 2, 0.00 V | 2, 0.03 V | 2, 0.00 V | 2, at most 0.3 V | r2_window |
 | battery current with vdd absent, largest | 0.04 uA | 0.01 uA | 0.34 uA | at most 1 uA | dr1_novdd |
 | lowest top plate or vin after a 10 us loss of vdd, one cell | -0.24 V | -0.17 V | -0.27 V | at least -0.3 V | r4_brownout |
+| charge-stop threshold with vbsns open on the internal pull-up | 4.235 V | 4.236 V | 4.215 V | 4.15 to 4.25 V | r9_open_sense |
+| model against transistors, battery current at ratio 0.75 | 0.07% | 0.02% | 0.10% | at most 15% | model |
+| efficiency at ratio 0.75 (model) | 76.5% | 78.2% | 74.6% | at least 50% (stretch) | model |
+| output resistance of one drawn cell, fitted | 4.09 kOhm | 3.71 kOhm | 4.51 kOhm | at most 7.5 kOhm | model |
 | one drawn cell at vsa 2.36 V into 4.2 V | 97.0 uA | 113.5 uA | 80.9 uA | at least 75 uA | cell_pm |
 | charge drawn back from the battery pin per period, one cell | 1.62 pC | 0.84 pC | 1.76 pC | at most 1 pC | cell_pm |
 | top-plate excursion above vout and below vin, one cell | 0.11, 0.09 V | 0.12, 0.09 V | 0.11, 0.09 V | at most 0.4 V | cell_pm |
