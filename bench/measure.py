@@ -154,6 +154,48 @@ def count_edges(time, value, supply, start, stop):
     return edges
 
 
+def count_falls(time, value, supply, start, stop):
+    """Falling edges of a 1.8 V signal within [start, stop], with the hysteresis of count_edges."""
+    if stop <= start:
+        raise MeasureError("empty interval for edges")
+    inside = (time >= start) & (time <= stop)
+    levels = value[inside]
+    if levels.size < 2:
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    high = levels[0] > 0.5 * supply
+    falls = 0
+    for level in levels[1:]:
+        if high and level < 0.2 * supply:
+            high = False
+            falls += 1
+        elif not high and level > 0.8 * supply:
+            high = True
+    return falls
+
+
+def charge_stop_run(table, supply):
+    """Charge stop in the whole circuit (R5): the stops of the pump after the window, counted as
+    falls of decided and given per 20 us, the battery current (positive into the battery) and the
+    current that the battery loses, over the same average as the pump runs, and the top plates
+    from the window's end on, where every restart would be a burst start."""
+    time = column(table, "time")
+    window_end = WHOLE["window"][1]
+    if time[-1] <= window_end:
+        raise MeasureError("the run ends inside the window")
+    start, stop = WHOLE["average"]
+    decided = column(table, "v(xtop.xctrl.decided)")
+    ibat = average(time, column(table, "i(vbatoc)"), start, stop)
+    return {
+        "stops_20us": count_falls(time, decided, supply, window_end, time[-1])
+                      * 20e-6 / (time[-1] - window_end),
+        "starts": count_edges(time, decided, supply, window_end, time[-1])
+                  - count_falls(time, decided, supply, window_end, time[-1]),
+        "ibat_ua": 1e6 * ibat,
+        "ibat_loss_ua": -1e6 * ibat,
+        "top_over_v": top_plate_over(table, window_end, time[-1]),
+    }
+
+
 def first_rise(time, value, supply, after=None):
     """Instant at which a 1.8 V signal first rises through half the supply, from low at the
     start of the run or at the instant after."""
@@ -332,6 +374,7 @@ def one_window(table, supply):
 
 KINDS = {
     "whole": ("whole.txt", whole_circuit),
+    "stop": ("whole.txt", charge_stop_run),
     "trimwin": ("trimwin.txt", trim_windows),
     "twowin": ("twowin.txt", two_windows),
     "window": ("window.txt", one_window),

@@ -22,7 +22,7 @@ xcmpld tld tref clk_ld cal c_ld4 c_ld3 c_ld2 c_ld1 c_ld0 full nbias pbias vdd vs
 
 * logic
 xbufrdy trim_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_1
-xdecode clk smp ready rst_n cmp_hi cmp_lo smp_sync decided mode1 mode0 clk_mode
+xdecode clk smp ready rst_n cmp_hi cmp_lo full halt decided mode1 mode0 clk_mode
 + en_in0 en_in1 en_in2 en_in3 en_ser0 en_ser1 en_ser2 en_ser3 en_out0 en_out1 en_out2 en_out3 vdd vss rcp_decode
-xclkgen clk ready decided smp_sync full phase park clk_ld vdd vss rcp_clkgen
+xclkgen clk ready rst_n decided halt phase park clk_ld vdd vss rcp_clkgen
 .ends rcp_ctrl

@@ -1,4 +1,4 @@
-.subckt rcp_decode clk smp ready rst_n cmp_hi cmp_lo smp_sync decided mode1 mode0 clk_mode
+.subckt rcp_decode clk smp ready rst_n cmp_hi cmp_lo full halt decided mode1 mode0 clk_mode
 + en_in0 en_in1 en_in2 en_in3 en_ser0 en_ser1 en_ser2 en_ser3 en_out0 en_out1 en_out2 en_out3 vdd vss
 
 xbufclk clk vss vss vdd vdd clkin sky130_fd_sc_hd__clkbuf_2
@@ -6,8 +6,22 @@ xbufclk clk vss vss vdd vdd clkin sky130_fd_sc_hd__clkbuf_2
 * window synchroniser
 xsync1 clkin smp rst_n vss vss vdd vdd s1 sky130_fd_sc_hd__dfrtp_1
 xsync2 clkin s1 rst_n vss vss vdd vdd s2 sky130_fd_sc_hd__dfrtp_1
-xinvs1 s1 vss vss vdd vdd s1_n sky130_fd_sc_hd__inv_1
-xbufsync s1 vss vss vdd vdd smp_sync sky130_fd_sc_hd__buf_1
+
+* charge stop: full is taken on the falling edge, half a period after the comparator's strobe so
+* that a slow regeneration near the threshold has settled, and only once the trim is ready; it
+* sets stop on the next rising edge, and stop lasts until the next window clears it, so the pump
+* stops at most once a window instead of stopping and restarting every few clocks
+xfullq clkin full rst_n vss vss vdd vdd fullq sky130_fd_sc_hd__dfrtn_1
+xfullr fullq ready vss vss vdd vdd fullr sky130_fd_sc_hd__and2_1
+xstopor stop fullr vss vss vdd vdd stop_set sky130_fd_sc_hd__or2_1
+xstopd s1 stop_set vss vss vdd vdd stop_d sky130_fd_sc_hd__and2b_1
+xstop clkin stop_d rst_n vss vss vdd vdd stop sky130_fd_sc_hd__dfrtp_1
+
+* halt: the window or the stop; both park the clock and turn the switches off by the same path
+xhalt s1 stop vss vss vdd vdd halt_raw sky130_fd_sc_hd__or2_1
+xbufhalt halt_raw vss vss vdd vdd halt sky130_fd_sc_hd__buf_1
+xinvhalt halt_raw vss vss vdd vdd halt_n sky130_fd_sc_hd__inv_1
+xhalt2 clkin halt_raw rst_n vss vss vdd vdd halt2 sky130_fd_sc_hd__dfrtp_1
 
 * one strobe at the end of a window, only after trim
 xfall s1 s2 vss vss vdd vdd fall sky130_fd_sc_hd__and2b_1
@@ -18,18 +32,24 @@ xmuxclk clkin strobe ready vss vss vdd vdd clk_mode_raw sky130_fd_sc_hd__mux2_1
 xbufcmp clk_mode_raw vss vss vdd vdd clk_mode sky130_fd_sc_hd__clkbuf_1
 
 * mode registers, loaded one clk after the strobe through a clock gate, so that no other edge
-* reaches them
-xgatem clkin strobe vss vss vdd vdd clk_reg sky130_fd_sc_hd__dlclkp_1
+* reaches them; the gate's enable is the strobe taken on the falling clk edge, so that it changes
+* half a period from either rising edge instead of a clock-to-output delay after the one it must
+* not pass
+xenm clkin strobe rst_n vss vss vdd vdd en_reg sky130_fd_sc_hd__dfrtn_1
+xgatem clkin en_reg vss vss vdd vdd clk_reg sky130_fd_sc_hd__dlclkp_1
 xreghi clk_reg cmp_hi rst_n vss vss vdd vdd m1 sky130_fd_sc_hd__dfrtp_1
 xreglo clk_reg cmp_lo rst_n vss vss vdd vdd m0 sky130_fd_sc_hd__dfrtp_1
 
-* decided is set one clk after the mode registers and cleared one clk after the next window is
-* synchronised, through a clock gate that passes only those two edges, so that enables only ever
-* turn on from all-off and never see the registers change
+* decided is set one clk after the mode registers and cleared one clk after halt rises (the
+* window synchronised, or the stop), through a clock gate that passes only those edges, so that
+* enables only ever turn on from all-off and never see the registers change; rise is one period
+* long from halt's first edge, and the gate's enable is again taken on the falling edge
 xregstb clkin strobe rst_n vss vss vdd vdd strobe_late sky130_fd_sc_hd__dfrtp_1
-xdecev strobe_late s1 vss vss vdd vdd dec_event sky130_fd_sc_hd__or2_1
-xgated clkin dec_event vss vss vdd vdd clk_dec sky130_fd_sc_hd__dlclkp_1
-xregdec clk_dec s1_n rst_n vss vss vdd vdd d sky130_fd_sc_hd__dfrtp_1
+xrise halt2 halt_raw vss vss vdd vdd rise sky130_fd_sc_hd__and2b_1
+xdecev strobe_late rise vss vss vdd vdd dec_event sky130_fd_sc_hd__or2_1
+xend clkin dec_event rst_n vss vss vdd vdd en_dec sky130_fd_sc_hd__dfrtn_1
+xgated clkin en_dec vss vss vdd vdd clk_dec sky130_fd_sc_hd__dlclkp_1
+xregdec clk_dec halt_n rst_n vss vss vdd vdd d sky130_fd_sc_hd__dfrtp_1
 
 * mode table
 xgatea d m1 vss vss vdd vdd a sky130_fd_sc_hd__and2_1

@@ -18,7 +18,7 @@ xma2 a z am vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 * release delay
 xmc c z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd c a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcd c vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 1 us at 125 nA
+xcd c vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ release 0.5 us (tt) to 1.7 us (ss_cold) after the ramp; 12 um let ss_cold release inside the first window
 
 * output
 xmo1 cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, slow input edge

@@ -52,12 +52,13 @@ Block diagram
      - Four cells. Cell 0 takes its series input from vsa and cell 3 from cell 2.
    * - rcp_clkgen
      - 1.8 V kit cells
-     - Glitch-free clock gate, enabled by ready and decided and not smp and not full. It drives
-       phase and park to the four cells and strobes the charge-stop comparator on every rising clk
-       edge.
+     - Glitch-free clock gate, enabled by ready and decided and not halt (the window or the charge
+       stop), taken on the falling clk edge. It drives phase and park to the four cells, and strobes
+       the charge-stop comparator on every rising clk edge during the trim and on one in 16 after it.
    * - rcp_decode
      - 1.8 V kit cells
-     - Window synchroniser, mode strobe, mode registers, decided flag and the twelve switch enables.
+     - Window synchroniser, mode strobe, mode registers, charge-stop latch, decided flag and the
+       twelve switch enables.
    * - rcp_sh
      - 1.8 V, MIM
      - Sample buffer A1, sample switch, 1 pF hold capacitor and hold buffer A2 (vkh).
@@ -245,8 +246,8 @@ At each rise of smp the pump clock stops with both bottom plates of every cell p
 is cleared and every switch turns off. The array settles towards Voc and A1 tracks vk onto the hold
 capacitor. At the fall of smp the sample switch opens and the two mode comparators are strobed once.
 The mode registers load one clk after the strobe and decided rises one clk later, so the enables
-only ever turn on from all-off. The pump clock then runs until the next window or until full is
-asserted.
+only ever turn on from all-off. The pump clock then runs until the next window or until the
+charge stop.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +269,7 @@ asserted.
      - strobe, mode registers, decided, switches take the new mode
    * - pumping
      - to 46 us
-     - clock released, charge-stop comparator strobed on every rising clk edge
+     - clock released, charge-stop comparator strobed every 3.2 us
 
 .. figure:: datasheet_sequence.png
 
@@ -280,9 +281,14 @@ Charge stop
 ~~~~~~~~~~~
 
 The charge-stop comparator compares tld = 0.2·vbsns with tref. Its threshold is centred at 4.220 V
-with the trim code at its ideal value, to leave room for mismatch inside the limit. While full is
-asserted the pump clock is parked. The mode switches stay on and there is no hysteresis yet (see
-Open items).
+with the trim code at its ideal value, to leave room for mismatch inside the limit. After the trim
+it is strobed on one rising clk edge in 16 (3.2 us). Its output full is taken on the falling edge
+and, once ready, sets the stop latch in rcp_decode. The stop parks the pump clock and clears decided
+one clk later, so every switch turns off by the same path as at a window, and it lasts until the
+next window clears it. The pump therefore stops at most once a window, and the hysteresis of the
+stop is in time (one window period) rather than in voltage: after each window the comparator is
+read again, and the pump restarts only if the battery has fallen below the threshold. The pin
+full is the comparator's output, ahead of the latch.
 
 Electrical characteristics
 --------------------------

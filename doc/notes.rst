@@ -262,8 +262,26 @@ Strobe against its own clock edge
    The mode registers load through a kit clock gate whose enable is the strobe, and the strobe
    rises a clock-to-output delay after the clk edge that the gate must not pass. Only that delay
    and an and2b separate them, so a coarse step around the edge let the gate pass it in the
-   serial run above. Generating the strobe from flip-flops on the falling edge would give half a
-   period of margin; it is not built yet.
+   serial run above. The enables of both clock gates, and of the pump clock's gate, are now taken
+   by kit flip-flops on the falling clk edge (dfrtn), so each changes half a period from any rising
+   edge. The register loads and the pump enable fall on the same edges as before.
+
+The charge-stop comparator set the time step
+   The charge-stop comparator was strobed on every rising clk edge, and its latch regenerates over
+   several steps by design. In pump_pm at tt, with the comparator's clock stopped once the trim was
+   ready, the pumping from 16.5 to 25 us took 3,486 time points against 8,917 (42 against 105 a
+   period), and the idle window 4,188 against 5,637. The comparator now runs on every edge only
+   during the trim, whose search reads it on each step, and then on one rising edge in 16 (3.2 us)
+   from a ripple divider of four kit flip-flops. The battery moves by microvolts in that time, and
+   each regeneration also draws supply charge and kicks the divider taps.
+
+Tolerances with the trim co-simulated
+   With the trim's search in the run, chgtol 1e-11 and 1e-12 moved the charge-stop code of pump_pm
+   at tt from 15 to 16, a stop at about 4.220 V instead of 4.229 V. Against the 4.2 V battery the
+   comparator then read full at times while pumping: the battery current fell to 81.6 uA at
+   1e-11 (the pump parked from 21.5 us on) and to 408.3 uA at 1e-12, against 418.1 uA. chgtol
+   1e-13 kept code 15 and gave 417.66 uA with 22,500 time points (the same run at the default
+   1e-14, to 25 us only, took 18,900 points, on the way to about 40,000).
 
 Model bench
 -----------

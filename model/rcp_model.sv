@@ -29,6 +29,7 @@ module rcp_model;
   localparam real K_STOP = 0.2;         // tld = 0.2 * vbsns
   localparam real V_TREF = 0.844;       // tref, 0.2 times the centred 4.22 V stop
   localparam real V_OFFSET = 0.0;       // comparator offset after trim, within half a trim step
+  localparam int LD_DIVIDE = 16;        // rcp_clkgen strobes the charge stop on one rising clk in 16
 
   // sequence of the whole-circuit benches
   localparam real T_READY = 5e-6;       // trim done
@@ -49,7 +50,7 @@ module rcp_model;
   real t;
   longint step;
   int gain, chain, chains;
-  bit smp, decided, full, pumping, burst_start;
+  bit smp, decided, full, stop, pumping, burst_start;
   int edges;
 
   // averages
@@ -127,7 +128,7 @@ module rcp_model;
     vsa = 0.0;
     vbat = vbat_oc;
     vk_held = 0.0;
-    smp = 0; decided = 0; full = 0; pumping = 0; burst_start = 0;
+    smp = 0; decided = 0; full = 0; stop = 0; pumping = 0; burst_start = 0;
     gain = 0; chain = 1; chains = 0; edges = 0;
     q_battery = 0.0; e_battery = 0.0; e_array = 0.0; q_array = 0.0; vsa_area = 0.0;
 
@@ -150,10 +151,15 @@ module rcp_model;
         burst_start = 1;
       end
 
-      // clock gate, with the charge stop strobed on every rising clk
-      if (at_rise)
+      // charge stop, strobed on one rising clk in 16; once trimmed, a full reading stops the pump,
+      // with its switches off, until the next window clears the stop (rcp_decode)
+      if (at_rise && (step / (2 * STEPS_PER_EDGE)) % LD_DIVIDE == 0)
         full = K_STOP * vbat > V_TREF + V_OFFSET;
-      pumping = (t >= T_READY) && decided && !smp && !full;
+      if (smp)
+        stop = 0;
+      else if (full && t >= T_READY)
+        stop = 1;
+      pumping = (t >= T_READY) && decided && !smp && !stop;
       if (pumping && at_edge)
         clock_edge();
 

@@ -233,3 +233,54 @@ def test_switch_junctions_leave_out_pairs_and_vh_wells():
     assert measure.switch_junctions(worst) == 0.25
     worst["s_out"] = (0.31, 2)
     assert measure.switch_junctions(worst) == 0.31
+
+
+def test_charge_stop_run_without_stops():
+    table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
+    figures = measure.charge_stop_run(table, supply=1.8)
+    assert figures["stops_20us"] == 0
+    assert figures["starts"] == 1
+    assert figures["ibat_ua"] == pytest.approx(300, rel=0.01)
+    assert figures["ibat_loss_ua"] == pytest.approx(-300, rel=0.01)
+
+
+def test_charge_stop_run_counts_stops():
+    # decided high from 16 to 18 us and from 26 to 27 us: two stops in the 30.5 us after the window
+    table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
+    time = table["time"]
+    table["v(xtop.xctrl.decided)"] = np.where(((time > 16e-6) & (time < 18e-6)) |
+                                              ((time > 26e-6) & (time < 27e-6)), 1.8, 0.0)
+    figures = measure.charge_stop_run(table, supply=1.8)
+    assert figures["stops_20us"] == pytest.approx(2 * 20 / 30.5, rel=1e-3)
+    assert figures["starts"] == 2
+
+
+def test_charge_stop_run_sign_of_a_loss():
+    # 0.8 uA out of the battery reads as a loss of +0.8 uA, 2.5 uA into it as a loss of -2.5 uA
+    table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
+    for current, loss in ((-0.8e-6, 0.8), (2.5e-6, -2.5)):
+        table["i(vbatoc)"] = np.full_like(table["time"], current)
+        assert measure.charge_stop_run(table, supply=1.8)["ibat_loss_ua"] == pytest.approx(loss, rel=1e-6)
+
+
+def test_charge_stop_run_fails_inside_the_window():
+    table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
+    keep = table["time"] < 12e-6
+    short = {name: values[keep] for name, values in table.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.charge_stop_run(short, supply=1.8)
+
+
+def test_charge_stop_run_missing_column_fails():
+    table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
+    del table["v(xtop.xctrl.decided)"]
+    with pytest.raises(measure.MeasureError):
+        measure.charge_stop_run(table, supply=1.8)
+
+
+def test_count_falls():
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time > 2) & (time < 3), 1.8, 0.0) + np.where((time > 6) & (time < 8), 1.8, 0.0)
+    assert measure.count_falls(time, value, 1.8, 0, 10) == 2
+    assert measure.count_falls(time, value, 1.8, 2.5, 7) == 1
+    assert measure.count_falls(time, value, 1.8, 3.5, 5) == 0
