@@ -26,7 +26,7 @@ Block diagram
                |      |  rcp_cell0 -- rcp_cell1 -- rcp_cell2 -- rcp_cell3      |              |
                |      +----^ phase, park ---------^ en_in/ser/out[3:0] --------+              |
                |           |                      |                                           |
-          div_array   rcp_clkgen <-- full     rcp_decode <-- hi, lo                     div_battery
+          div_array   rcp_clkgen <-- halt     rcp_decode <-- hi, lo, full             div_battery
                | vk        ^ clk, ready, decided  ^ smp                                 | t66 t44 tld
              rcp_sh -- vkh ------------------> rcp_cmp (hi) <-- t66 --------------------+
                           +------------------> rcp_cmp (lo) <-- t44 --------------------+
@@ -290,6 +290,27 @@ stop is in time (one window period) rather than in voltage: after each window th
 read again, and the pump restarts only if the battery has fallen below the threshold. The pin
 full is the comparator's output, ahead of the latch.
 
+``make charge-stop-runs`` (schematic with the extracted rcp_cell, tt, records outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - battery, array
+     - stops per 20 us
+     - battery current after the window
+   * - 4.229 V (the tt threshold), Voc 3.94 V, Isc 1 mA
+     - 0.66 (one, 0.4 us after the start)
+     - -0.20 uA
+   * - 4.30 V, Voc 3.94 V
+     - 0, never started
+     - -0.20 uA
+   * - 4.30 V, Voc 2.94 V
+     - 0, never started
+     - -0.25 uA
+   * - 4.30 V, dark
+     - 0, never started
+     - -0.25 uA
+
 Electrical characteristics
 --------------------------
 
@@ -300,6 +321,11 @@ Each figure is given at every corner that its row applies to. Mismatch rows give
 greatest of their 20 fixed-seed samples at tt. The status column is signoff's verdict, and a row that
 stands in signoff/pending reads "not met, pending". The efficiency row is a stretch row and gates
 nothing.
+
+The generated table and the three plots committed with this text (doc/datasheet_rows.rst,
+doc/datasheet_sequence.png, doc/datasheet_ratio.png, doc/datasheet_modes.png) were made from the
+output of a clean-clone ``.ci/run`` of commit c9bfc4e, copied to build/signoff, and from
+``make model-records`` at tt on the same commit. They are regenerated, not edited.
 
 .. include:: datasheet_rows.rst
 
@@ -437,9 +463,12 @@ Each case of doc/design_review.rst is covered by a row of the table above or by 
    * - R9
      - open battery sense
      - r9_open_sense (rcp_sense, a 20 kOhm pull-up from vbat to vbsns)
-   * - R5, R6, R7
-     - charge-stop latch, light drop, trim over temperature
-     - r5_charge_stop, r6_light_drop, r7_trim_temperature (pending)
+   * - R5
+     - charge stop at and above the threshold
+     - ``make charge-stop-runs`` (stop latch until the next window, switches off)
+   * - R6, R7
+     - light drop, trim over temperature
+     - r6_light_drop, r7_trim_temperature (pending)
 
 Open items
 ----------
@@ -453,10 +482,6 @@ summarises it. Rows of the table above that are named there read "not met, pendi
 
    * - item
      - reason
-   * - r11_spm_window_current, r11_sm_window_current
-     - At ss_cold the power-on reset releases inside the first window, and recharging vh from the
-       battery exceeds the window current limit for a few tens of nanoseconds (about 3 pC). It is
-       not reduced yet.
    * - dr2_pin_charge
      - The charge returned at the battery pin each period includes the parasitic capacitance of the
        drawn cell, and exceeds the limit at tt and ff_hot.
@@ -467,26 +492,20 @@ summarises it. Rows of the table above that are named there read "not met, pendi
      - The two-PMOS selector leaves vh below the higher rail while vsa and vbat are within a
        threshold of each other, and the selector's own sources are forward biased at the start of a
        window into a 2.75 V battery.
-   * - parked_plate_leak
-     - With the clock parked and the parallel-mode switches on, current flows from vbat into vsa
-       through both pairs.
    * - bias_unit_current
      - A bias unit inside rcp_cmp carries more than the bias contract, so each comparator draws more
        than planned.
    * - start_check_short_benches
      - Only the whole-circuit benches check the initial solution against the rails.
-   * - r5_charge_stop
-     - The charge stop leaves the mode switches on and has no hysteresis. Its latch and runs are not
-       built.
    * - r6_light_drop
      - The live check of vsa against the chosen gain is not built, and the battery loses current at
        low Isc.
    * - r7_trim_temperature
      - The charge-stop trim is taken once at start-up. The re-trim in every window is not built.
    * - dr7_cpu_budget
-     - A whole-circuit run and the signoff run exceed their CPU budgets. Every tolerance setting
-       that halved the time changed a decision of the circuit in at least one run
-       (doc/notes.rst), so the default tolerances stay.
+     - A whole-circuit run and the signoff run exceed their CPU budgets. The charge-stop strobe on
+       one clk edge in 16 and chgtol 1e-13 about halved a whole-circuit run; every setting that
+       cut it further changed a decision of the circuit in at least one run (doc/notes.rst).
    * - r3_low_battery
      - In serial mode at Voc 1.3 V into a 2.75 V battery the top plates exceed the 0.4 V held at
        4.2 V.

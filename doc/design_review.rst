@@ -160,15 +160,19 @@ ff_hot in ``signoff run``.
        gear integration at trtol 7 (21 CPU-minutes), device bypass (controller current moved by
        3%), and trtol 7 with the mode registers and decided behind clock gates (14.3 CPU-minutes,
        averages within 0.5%, but the window synchroniser lost its strobe at Voc 4.0 V into 2.75 V).
-       The clock gates were kept.
-     - Not met (pending). CPU per bench and the CI wall time in README.md. With trtol 7 and the old
-       registers decided had 15 edges and 14.7 mA flowed into the IP in the window; rows r11_* now
-       catch such a run. A profile of pump_pm at tt (56,400 time points, 265,000 iterations, three
-       quarters of the time in device evaluation) and the tolerance runs that followed (chgtol,
-       abstol, maximum step, a damped trapezoidal rule) are in doc/notes.rst. chgtol 1e-11 cut the
-       iterations to 81,700 with the averages within 0.01%, but a mode register loaded twice in the
-       serial run, and with the damped rule the serial runs did not pump after the decision. The
-       default tolerances stay.
+       The clock gates were kept, and their enables are now taken on the falling clk edge. The
+       charge-stop comparator, strobed on every clk edge, set most of the time points: it now runs
+       on every edge during the trim and on one in 16 after it. The whole-circuit decks take chgtol
+       1e-13; 1e-12 and 1e-11 moved the charge-stop trim code by one step.
+     - Not met (pending dr7_cpu_budget). CPU per bench and the CI wall time in README.md. In pump_pm
+       at tt the pumping from 16.5 to 25 us took 3,486 time points with the comparator's clock
+       stopped against 8,917 with it on every edge. With both changes the nine pump runs took 18 to
+       26 CPU-minutes each in CI (against 38 to 46 before), r2_window 4 to 5, and the clean-clone
+       ``.ci/run`` 250 CPU-minutes and 43 minutes on 8 cores (against 489 and 82); their figures at tt, ss_cold and ff_hot are within 0.8% of those before (pump_pm
+       418.14, 422.0 and 414.29 uA against 418.1, 422.1 and 413.9 uA), with one edge of decided and
+       of each mode register in every run. chgtol 1e-11 and 1e-12 gave 81.6 and 408.3 uA in pump_pm
+       at tt, because the code moved and the stop read full against the 4.2 V battery; a damped
+       trapezoidal rule stopped the serial runs from pumping.
    * - R2
      - fatal
      - At ff_hot with Voc 4.0 V, Isc 1 mA and the battery at 2.75 V the initial solution put
@@ -218,13 +222,15 @@ ff_hot in ``signoff run``.
      - The whole-circuit benches judged averages and the mode at one instant, so a run whose
        registers flipped inside the window still passed.
      - Each whole-circuit bench counts the edges of decided and of each mode register and takes
-       the largest 50 ns average of the current from the battery into the IP in the window.
-     - Rows r11_*: one edge of decided and of each mode register in every run. The current into
-       the IP in the window is under 0.1 uA at tt and ff_hot, but 9.7, 42.0 and 46.0 uA at ss_cold
-       in the parallel, serial-parallel and serial runs (pending). At ss_cold the power-on reset
-       releases at 5.55 us, inside the first window, and the cells' release latches draw about
-       3 pC from the battery to recharge vh (doc/notes.rst). Rows r11_*_early: no edge of
-       decided or of a mode register before the first window closes.
+       the largest 50 ns average of the current from the battery into the IP in the window. The
+       power-on reset's delay capacitor went from 12 by 12 to 8 by 8 um, so that the reset releases
+       before the first window at ss_cold as well.
+     - Rows r11_*: one edge of decided and of each mode register in every run, and no edge before
+       the first window closes (r11_*_early). The current into the IP in the window was 9.7, 42.0
+       and 46.0 uA at ss_cold in the parallel, serial-parallel and serial runs, where the reset
+       released at 5.55 us inside the window and the cells' release latches drew about 3 pC from the
+       battery (doc/notes.rst). With the smaller capacitor it is 0.002, 0.014 and 0.014 uA at
+       ss_cold, and under 0.1 uA at tt and ff_hot (signoff sim of the three pump benches).
    * - R9
      - serious
      - With vbsns open the divider floats and the charge never stops.
@@ -233,6 +239,25 @@ ff_hot in ``signoff run``.
      - Row r9_open_sense (charge_stop with vbsns open on the pull-up, schematic): 4.2351, 4.2362
        and 4.2152 V at tt, ss_cold and ff_hot (signoff sim), against 4.229, 4.235 and 4.214 V for
        charge_stop with the sense on the pin.
+
+   * - R5
+     - serious
+     - The charge stop only parked the clock: the mode switches stayed on, and with the battery at
+       the threshold the pump stopped and restarted every few clocks, each restart a burst start.
+       With the battery above the stop the battery lost 1.6 uA at tt (vbat 4.30 V); in a pump_pm
+       run whose stop sat at about 4.220 V against the 4.2 V battery (chgtol 1e-11), full rose 16
+       times from 21.5 to 46 us and the pump stopped and restarted with it.
+     - A stop latch in rcp_decode. full is taken on the falling clk edge, and once ready it sets the
+       latch; the latch parks the clock and clears decided one clk later, by the same path as the
+       window, so every switch turns off, and only the next window clears it. The charge-stop
+       comparator is strobed on one rising edge in 16 after the trim.
+     - ``make charge-stop-runs`` (records, tt, extracted cell, default chgtol): with the battery at
+       the threshold (4.229 V, Voc 3.94 V) the pump started at 16.1 us, stopped at 16.5 us and
+       stayed stopped, 0.66 stops per 20 us, the battery then losing 0.20 uA; the burst start put a
+       top plate 1.06 V above vout (sr1_burst_start, pending). With the battery at 4.30 V the pump
+       never started and the battery lost 0.20 uA at Voc 3.94 V, 0.25 uA at Voc 2.94 V and 0.25 uA
+       in the dark (at most 1 uA). charge_stop and r9_open_sense read the comparator ahead of the
+       latch; the stop has no voltage hysteresis, its hysteresis is the window period.
 
 Crossings
 ---------

@@ -205,13 +205,18 @@ Overflow messages in the initial solution
 Window current at ss_cold
    The current from the battery into the IP in the window, as a raw peak, read 70 uA at ss_cold
    from a pulse of a few nanoseconds at the window's start, 0.2 pC in all, so the rows take the
-   largest 50 ns average instead. That average still gives 42 and 46 uA at ss_cold in the
+   largest 50 ns average instead. That average still gave 42 and 46 uA at ss_cold in the
    serial-parallel and serial runs. A run that saved every node (serial-parallel conditions,
-   ss_cold, extracted cell) shows the source: the power-on reset releases at 5.55 us, after the
-   window has opened at 5.5 us. The four release latches then flip, hold falls from 4.2 V against
-   the cross-coupled PMOS, vh of each cell sags from 4.2 to 3.8 V, and the selectors recharge it
-   from the battery within about 30 ns, about 3 pC in all. At tt and ff_hot the reset releases
-   before the window and the same charge falls outside it. The charge is not reduced yet.
+   ss_cold, extracted cell) showed the source: the power-on reset released at 5.55 us, after the
+   window had opened at 5.5 us. The four release latches then flipped, hold fell from 4.2 V against
+   the cross-coupled PMOS, vh of each cell sagged from 4.2 to 3.8 V, and the selectors recharged it
+   from the battery within about 30 ns, about 3 pC in all. The release delay of rcp_por was a
+   12 by 12 um MIM capacitor charged by one bias unit, which at ss and -40 C took 3.2 us after the
+   supply ramp (startup bench) and longer in the whole circuit. With 8 by 8 um the reset releases
+   0.5, 1.7 and 0.1 us after the ramp at tt, ss_cold and ff_hot (startup: trst 2.49, 3.73 and
+   2.10 us from a ramp that ends at 2 us), the trim ends before the window, and the window current
+   is 0.002, 0.014 and 0.014 uA at ss_cold in the three pump runs. charge_stop and the offset
+   samples gave the same codes and thresholds as with the larger capacitor.
 
 Pin charge on the extracted cell
    The cell bench read the charge returned through the PMOS pair from the pair's device currents,
@@ -282,6 +287,16 @@ Tolerances with the trim co-simulated
    1e-11 (the pump parked from 21.5 us on) and to 408.3 uA at 1e-12, against 418.1 uA. chgtol
    1e-13 kept code 15 and gave 417.66 uA with 22,500 time points (the same run at the default
    1e-14, to 25 us only, took 18,900 points, on the way to about 40,000).
+
+Charge stop that stopped and restarted
+   full parked the clock on the clk edge after it rose and released it on the edge after it fell,
+   with the mode switches left on. Near the threshold the comparator decides either way, so the
+   pump stopped and restarted every few clocks, and each restart was a burst start; while parked,
+   the parallel-mode switches passed about 28 uA from vbat into vsa through the parked plates. The
+   stop is now a latch that only the next window clears, and it turns the switches off by the same
+   path as the window, one clk after the clock parks; the parked plates with the switches on now
+   last that one clk only. With the battery above the stop the battery loses 0.20 to 0.25 uA
+   (``make charge-stop-runs``, tt).
 
 Model bench
 -----------
