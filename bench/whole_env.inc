@@ -22,10 +22,9 @@ xbufsmp smpsrc 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 
 * device under test
 .option klu
-* Charge floor of the truncation-error test, ten times the default 1e-14 C: with it pump_pm at tt
-* keeps the charge-stop trim code and its figures within 0.1%, where 1e-12 and 1e-11 moved the
-* code by one step (doc/notes.rst, "Tolerances with the trim co-simulated")
-.option chgtol=1e-13
+* The truncation-error test keeps its default charge floor (chgtol 1e-14 C): 1e-13 kept the figures
+* within 0.1% but let a mode register flip with its clock held low, and 1e-12 and 1e-11 moved the
+* charge-stop trim code (doc/notes.rst, "Tolerances with the trim co-simulated")
 
 * Divider taps start at their ratios of the battery and the reference, and the nodes on the dark
 * array and the absent vdd at 0; without a guess the first Newton steps of res_xhigh_po overflow,

@@ -363,6 +363,13 @@ model over Voc from 1.3 to 4.0 V, Isc of 0.25, 0.5 and 1 mA and a battery of 2.7
 (build/model/records.tt.txt at tt). They are model figures, not transistor figures. The model's
 agreement with the transistors is held by row model_agreement at ratio 0.75 in parallel mode only.
 
+The model's three comparators are instances of model/rcp_cmp_model.sv: a latched decision on each
+rising clock edge from the signal, an input-referred offset and the five-bit trim (3.75 mV a code,
+half a step more under cal), 30 ns after the edge, and random when the code or cal changed less
+than 60 ns before it. In rcp_model each carries an offset of half a step that code 15 cancels; the
+trim logic's self-checking bench (tests/logic/tb_rcp_trim.sv) drives rcp_trim with the same three
+instances at the offsets of its cases.
+
 .. figure:: datasheet_ratio.png
 
    Battery current and efficiency of the model against the ratio 0.8·Voc/Vbat in the mode that the

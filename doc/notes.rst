@@ -286,7 +286,14 @@ Tolerances with the trim co-simulated
    comparator then read full at times while pumping: the battery current fell to 81.6 uA at
    1e-11 (the pump parked from 21.5 us on) and to 408.3 uA at 1e-12, against 418.1 uA. chgtol
    1e-13 kept code 15 and gave 417.66 uA with 22,500 time points (the same run at the default
-   1e-14, to 25 us only, took 18,900 points, on the way to about 40,000).
+   1e-14, to 25 us only, took 18,900 points, on the way to about 40,000). With 1e-13 and the
+   charge-stop strobe on one edge in 16, the nine pump runs and r2_window kept their figures within
+   0.8% in a CI run, but the whole circuit at Voc 4.0 V into 4.2 V at ss_cold (``make crossings``)
+   loaded mode[1] at 7.104 us, inside the trim, with its clock gate's output at 0 V throughout and
+   its D input low. The trapezoidal rule rang from step to step on the buffered clock (1.701 and
+   1.719 V on alternate steps) and on the flip-flop's inner nodes, and the slave latch flipped.
+   The same run at the default chgtol has a smooth clock edge and no flip, so the whole-circuit
+   decks keep the default.
 
 Charge stop that stopped and restarted
    full parked the clock on the clk edge after it rose and released it on the edge after it fell,

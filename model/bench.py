@@ -71,7 +71,8 @@ def run_model(folder):
     binary = os.path.join(folder, "rcp_model.vvp")
     log = os.path.join(folder, "rcp_model.log")
     with open(log, "w") as handle:
-        for command in (["iverilog", "-g2012", "-I", folder, "-o", binary, os.path.join(ROOT, "model", "rcp_model.sv")],
+        for command in (["iverilog", "-g2012", "-I", folder, "-o", binary, os.path.join(ROOT, "model", "rcp_model.sv"),
+                         os.path.join(ROOT, "model", "rcp_cmp_model.sv")],
                         ["vvp", "-n", binary, f"+isc={ISC}", f"+voc={VOC}", f"+vbat={VBAT}"]):
             done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
             if done.returncode != 0:

@@ -28,7 +28,8 @@ module rcp_model;
   localparam real K_LO = 0.088;         // t44 = 0.2 * 0.44 * vbsns
   localparam real K_STOP = 0.2;         // tld = 0.2 * vbsns
   localparam real V_TREF = 0.844;       // tref, 0.2 times the centred 4.22 V stop
-  localparam real V_OFFSET = 0.0;       // comparator offset after trim, within half a trim step
+  localparam logic [4:0] CMP_CODE = 5'd15;  // trim code of each comparator: the charge-stop code at tt (charge_stop)
+  localparam real CMP_OFFSET_MV = 1.875;  // an offset of half a step, which that code cancels
   localparam int LD_DIVIDE = 16;        // rcp_clkgen strobes the charge stop on one rising clk in 16
 
   // sequence of the whole-circuit benches
@@ -50,7 +51,19 @@ module rcp_model;
   real t;
   longint step;
   int gain, chain, chains;
-  bit smp, decided, full, stop, pumping, burst_start;
+  bit smp, smp_before, decided, full, stop, pumping, burst_start;
+
+  // the three comparators (model/rcp_cmp_model.sv): the mode pair strobed once at the end of a
+  // window, the charge stop on one rising clk in 16; inputs in mV
+  logic clk_mode = 1'b0, clk_ld = 1'b0;
+  real hi_mv = 0.0, lo_mv = 0.0, ld_mv = 0.0;
+  wire cmp_hi, cmp_lo, cmp_ld;
+  rcp_cmp_model cmp_hi_model (.clk(clk_mode), .cal(1'b0), .code(CMP_CODE), .signal_mv(hi_mv),
+                              .offset_mv(CMP_OFFSET_MV), .out(cmp_hi));
+  rcp_cmp_model cmp_lo_model (.clk(clk_mode), .cal(1'b0), .code(CMP_CODE), .signal_mv(lo_mv),
+                              .offset_mv(CMP_OFFSET_MV), .out(cmp_lo));
+  rcp_cmp_model cmp_ld_model (.clk(clk_ld), .cal(1'b0), .code(CMP_CODE), .signal_mv(ld_mv),
+                              .offset_mv(CMP_OFFSET_MV), .out(cmp_ld));
   int edges;
 
   // averages
@@ -128,7 +141,7 @@ module rcp_model;
     vsa = 0.0;
     vbat = vbat_oc;
     vk_held = 0.0;
-    smp = 0; decided = 0; full = 0; stop = 0; pumping = 0; burst_start = 0;
+    smp = 0; smp_before = 0; decided = 0; full = 0; stop = 0; pumping = 0; burst_start = 0;
     gain = 0; chain = 1; chains = 0; edges = 0;
     q_battery = 0.0; e_battery = 0.0; e_array = 0.0; q_array = 0.0; vsa_area = 0.0;
 
@@ -139,22 +152,30 @@ module rcp_model;
       at_edge = step % STEPS_PER_EDGE == 0;
       at_rise = step % (2 * STEPS_PER_EDGE) == 0;
 
-      // sampling window and decision
+      // comparator inputs
+      hi_mv = 1e3 * (vk_held - K_HI * vbat);
+      lo_mv = 1e3 * (vk_held - K_LO * vbat);
+      ld_mv = 1e3 * (K_STOP * vbat - V_TREF);
+
+      // sampling window and decision: the mode comparators are strobed as smp falls and read when
+      // decided rises
       phase_in_window = t - T_WINDOW - T_SAMPLE * $floor((t - T_WINDOW) / T_SAMPLE);
+      smp_before = smp;
       smp = (t >= T_WINDOW) && (phase_in_window < W_WINDOW);
+      clk_mode = smp_before && !smp;
       if (smp) begin
         decided = 0;
         vk_held = K_ARRAY * vsa;
       end else if (t >= T_READY && t >= T_WINDOW && !decided && phase_in_window >= W_WINDOW + T_DECIDE) begin
-        set_mode(vk_held > K_HI * vbat + V_OFFSET, vk_held > K_LO * vbat + V_OFFSET);
+        set_mode(cmp_hi, cmp_lo);
         decided = 1;
         burst_start = 1;
       end
 
       // charge stop, strobed on one rising clk in 16; once trimmed, a full reading stops the pump,
       // with its switches off, until the next window clears the stop (rcp_decode)
-      if (at_rise && (step / (2 * STEPS_PER_EDGE)) % LD_DIVIDE == 0)
-        full = K_STOP * vbat > V_TREF + V_OFFSET;
+      clk_ld = at_rise && (step / (2 * STEPS_PER_EDGE)) % LD_DIVIDE == 0;
+      full = cmp_ld;
       if (smp)
         stop = 0;
       else if (full && t >= T_READY)

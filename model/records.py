@@ -21,7 +21,8 @@ def main(argv):
         print(f"records.py: no rcp_model_params.svh in {folder}", file=sys.stderr)
         return 1
     binary = os.path.join(os.path.dirname(os.path.abspath(output)), "rcp_model_records.vvp")
-    subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary, os.path.join(ROOT, "model", "rcp_model.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary, os.path.join(ROOT, "model", "rcp_model.sv"),
+                    os.path.join(ROOT, "model", "rcp_cmp_model.sv")], check=True)
 
     rows = ["voc_v isc_ma vbat_v ratio " + " ".join(FIGURES)]
     for voc, isc, vbat in itertools.product(VOC, ISC, VBAT):

@@ -11,6 +11,7 @@ import extract
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 MODEL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model", "rcp_model.sv")
+COMPARATOR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model", "rcp_cmp_model.sv")
 
 
 def read_case(name):
@@ -102,7 +103,7 @@ def test_failed_measure_is_fatal(tmp_path):
 def run_model(folder, parameters, *arguments):
     extract.write_parameters(os.path.join(folder, "rcp_model_params.svh"), parameters, "test")
     binary = os.path.join(folder, "model.vvp")
-    subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary, MODEL], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary, MODEL, COMPARATOR], check=True)
     return subprocess.run(["vvp", "-n", binary, *arguments], capture_output=True, text=True)
 
 

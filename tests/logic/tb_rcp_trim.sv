@@ -3,7 +3,6 @@
 module tb_rcp_trim;
 
   localparam real period_ns = 200.0;
-  localparam real step_mv = 3.75;
   localparam real residual_limit_mv = 2.0;
   localparam real signal_range_mv = 100.0;
 
@@ -13,21 +12,15 @@ module tb_rcp_trim;
   localparam int timeout_cycles = 40;
   localparam int hold_cycles = 50;
 
-  // a comparator resolves within 30 ns of the rising edge, and a code or cal change
-  // less than settle_ns before that edge gives a random decision
-  localparam real decision_delay_ns = 30.0;
-  localparam real settle_ns = 60.0;
-
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic [2:0] decision = 3'b000;
+  wire [2:0] decision;
   wire cal, ready;
   wire [4:0] code_hi, code_lo, code_ld;
   wire [14:0] codes = {code_ld, code_lo, code_hi};
 
   real offset_mv [0:2];
   real signal_mv [0:2];
-  realtime changed_at [0:2];
   int seed = 1;
   int failures = 0;
   int checks = 0;
@@ -54,33 +47,27 @@ module tb_rcp_trim;
     known = (^value) !== 1'bx;
   endfunction
 
-  // input-referred trim, less the half step that cal adds
-  function automatic real trim_mv(input logic [4:0] code, input logic calibrating);
-    trim_mv = ($itor(code) - 15.5) * step_mv - (calibrating ? step_mv / 2.0 : 0.0);
-  endfunction
-
   function automatic logic [4:0] code_of(input int index);
     code_of = codes[5 * index +: 5];
   endfunction
 
-  // comparator models
+  // the model's comparators (model/rcp_cmp_model.sv): each decides on the rising clk edge from
+  // its signal, its offset and its trim code, with cal shorting the signal and adding half a step
   for (genvar i = 0; i < 3; i++) begin : comparator
-    wire [4:0] code = codes[5 * i +: 5];
-
-    always @(code or cal) changed_at[i] = $realtime;
-
-    always @(posedge clk) begin : evaluate
-      real input_mv;
-      logic result;
-      if (!known({code, cal}) || $realtime - changed_at[i] < settle_ns)
-        result = $random(seed);
-      else begin
-        input_mv = (cal ? 0.0 : signal_mv[i]) + offset_mv[i] + trim_mv(code, cal);
-        result = input_mv > 0.0;
-      end
-      decision[i] <= #(decision_delay_ns) result;
-    end
+    rcp_cmp_model #(.SEED(1 + i)) model (
+      .clk(clk),
+      .cal(cal),
+      .code(codes[5 * i +: 5]),
+      .signal_mv(signal_mv[i]),
+      .offset_mv(offset_mv[i]),
+      .out(decision[i])
+    );
   end
+
+  // input-referred trim of a code once the search is over, as the comparator model applies it
+  function automatic real trim_mv(input logic [4:0] code);
+    trim_mv = comparator[0].model.trim_mv(code, 1'b0);
+  endfunction
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -146,7 +133,7 @@ module tb_rcp_trim;
     check(cal === 1'b0, "cal low once ready");
 
     for (int i = 0; i < 3; i++) begin
-      residual_mv = offset_mv[i] + trim_mv(code_of(i), 1'b0);
+      residual_mv = offset_mv[i] + trim_mv(code_of(i));
       check(known(code_of(i)) && residual_mv <= residual_limit_mv && residual_mv >= -residual_limit_mv,
             $sformatf("comparator %0d offset %0.3f mV, code %0d, residual %0.3f mV",
                       i, offset_mv[i], code_of(i), residual_mv));

@@ -132,7 +132,7 @@ Every requirement that is not met yet is listed with its reason in `signoff/pend
 | design/ | one SPICE subcircuit a block |
 | layout/ | the Magic script that draws rcp_cell, and the script that pictures it |
 | rtl/ | the start-up trim search and its co-simulation wrapper |
-| model/ | the real-number model of the charger, its parameter fit and the model bench |
+| model/ | the real-number model of the charger and of its comparator, its parameter fit and the model bench |
 | bench/ | ngspice testbenches and their Python measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, logic testbenches, test cases and planted faults |
