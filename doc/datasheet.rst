@@ -324,7 +324,7 @@ nothing.
 
 The generated table and the three plots committed with this text (doc/datasheet_rows.rst,
 doc/datasheet_sequence.png, doc/datasheet_ratio.png, doc/datasheet_modes.png) were made from the
-output of a clean-clone ``.ci/run`` of commit c9bfc4e, copied to build/signoff, and from
+output of a clean-clone ``.ci/run`` of commit eb5f61e, copied to build/signoff, and from
 ``make model-records`` at tt on the same commit. They are regenerated, not edited.
 
 .. include:: datasheet_rows.rst
@@ -510,9 +510,9 @@ summarises it. Rows of the table above that are named there read "not met, pendi
    * - r7_trim_temperature
      - The charge-stop trim is taken once at start-up. The re-trim in every window is not built.
    * - dr7_cpu_budget
-     - A whole-circuit run and the signoff run exceed their CPU budgets. The charge-stop strobe on
-       one clk edge in 16 and chgtol 1e-13 about halved a whole-circuit run; every setting that
-       cut it further changed a decision of the circuit in at least one run (doc/notes.rst).
+     - A whole-circuit run and the signoff run exceed their CPU budgets. Every tolerance setting
+       that cut a whole-circuit run by half or more changed a decision of the circuit in at least
+       one run (doc/notes.rst), so the default tolerances stay.
    * - r3_low_battery
      - In serial mode at Voc 1.3 V into a 2.75 V battery the top plates exceed the 0.4 V held at
        4.2 V.

@@ -162,17 +162,23 @@ ff_hot in ``signoff run``.
        averages within 0.5%, but the window synchroniser lost its strobe at Voc 4.0 V into 2.75 V).
        The clock gates were kept, and their enables are now taken on the falling clk edge. The
        charge-stop comparator, strobed on every clk edge, set most of the time points: it now runs
-       on every edge during the trim and on one in 16 after it. The whole-circuit decks take chgtol
-       1e-13; 1e-12 and 1e-11 moved the charge-stop trim code by one step.
+       on every edge during the trim and on one in 16 after it. The whole-circuit decks keep the
+       default chgtol: 1e-12 and 1e-11 moved the charge-stop trim code by one step, and 1e-13 let a
+       mode register flip with its clock held low in a crossing run.
      - Not met (pending dr7_cpu_budget). CPU per bench and the CI wall time in README.md. In pump_pm
        at tt the pumping from 16.5 to 25 us took 3,486 time points with the comparator's clock
-       stopped against 8,917 with it on every edge. With both changes the nine pump runs took 18 to
-       26 CPU-minutes each in CI (against 38 to 46 before), r2_window 4 to 5, and the clean-clone
-       ``.ci/run`` 250 CPU-minutes and 43 minutes on 8 cores (against 489 and 82); their figures at tt, ss_cold and ff_hot are within 0.8% of those before (pump_pm
-       418.14, 422.0 and 414.29 uA against 418.1, 422.1 and 413.9 uA), with one edge of decided and
-       of each mode register in every run. chgtol 1e-11 and 1e-12 gave 81.6 and 408.3 uA in pump_pm
-       at tt, because the code moved and the stop read full against the 4.2 V battery; a damped
-       trapezoidal rule stopped the serial runs from pumping.
+       stopped against 8,917 with it on every edge. With the strobe change and chgtol 1e-13 the nine pump runs took 18 to
+       26 CPU-minutes each in the CI run of c9bfc4e (against 38 to 46 before), with their figures
+       within 0.8% of those before, but 1e-13 let mode[1] flip with its clock held low in the whole
+       circuit at Voc 4.0 V into 4.2 V at ss_cold, so the decks went back to the default. On the
+       default, with the strobe change, the pump runs took 42 to 46 CPU-minutes each in the CI run of
+       eb5f61e, as before: the gain seen with the comparator's clock stopped outright did not carry
+       over to the divided strobe, whose first divider flip-flop still switches on every edge (not
+       traced further). Their figures match the earlier CI run within 0.1% (pump_pm 418.10, 422.14
+       and 413.85 uA against 418.1, 422.1 and 413.9 uA), with one edge of decided and of each mode
+       register in every run. chgtol 1e-11 and 1e-12 gave 81.6 and 408.3 uA in pump_pm at tt, because
+       the code moved and the stop read full against the 4.2 V battery; a damped trapezoidal rule
+       stopped the serial runs from pumping.
    * - R2
      - fatal
      - At ff_hot with Voc 4.0 V, Isc 1 mA and the battery at 2.75 V the initial solution put

@@ -278,7 +278,10 @@ The charge-stop comparator set the time step
    period), and the idle window 4,188 against 5,637. The comparator now runs on every edge only
    during the trim, whose search reads it on each step, and then on one rising edge in 16 (3.2 us)
    from a ripple divider of four kit flip-flops. The battery moves by microvolts in that time, and
-   each regeneration also draws supply charge and kicks the divider taps.
+   each regeneration also draws supply charge and kicks the divider taps. The saving seen with the
+   comparator's clock stopped outright did not carry over: with the divided strobe and the default
+   tolerances the pump runs took 42 to 46 CPU-minutes each in CI, as before. The divider's first
+   flip-flop still switches on every edge; where the points go now is not traced.
 
 Tolerances with the trim co-simulated
    With the trim's search in the run, chgtol 1e-11 and 1e-12 moved the charge-stop code of pump_pm

@@ -32,7 +32,7 @@ self-reconfiguration for small-scale solar energy harvesting" (IEICE Electronics
 
 ## Results
 
-Figures from `signoff run signoff/isslightpump.toml` in the clean-clone `.ci/run` of commit c9bfc4e, at tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+Figures from `signoff run signoff/isslightpump.toml` in the clean-clone `.ci/run` of commit eb5f61e, at tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -40 C) and ff_hot (ff, 1.89 V, 85 C). The doubler cells are the drawn rcp_cell, extracted with its
 capacitance (extracted); the rest of the circuit is schematic. Mismatch rows are 20 samples with
 fixed seeds at tt. The model rows compare the real-number model (model/rcp_model.sv), on parameters
@@ -40,17 +40,17 @@ fitted to the drawn cell at the same corner, with the four extracted cells pumpi
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| battery current at ratio 0.75, Isc 1 mA, into 4.2 V | 418.1 uA | 422.0 uA | 414.3 uA | at least 300 uA | pump_pm |
-| battery current at ratio 0.56, Isc 0.5 mA | 133.0 uA | 132.5 uA | 131.1 uA | at least 100 uA | pump_spm |
-| battery current at ratio 0.32, Isc 0.25 mA | 38.7 uA | 38.6 uA | 38.1 uA | at least 30 uA | pump_sm |
+| battery current at ratio 0.75, Isc 1 mA, into 4.2 V | 418.1 uA | 422.1 uA | 413.9 uA | at least 300 uA | pump_pm |
+| battery current at ratio 0.56, Isc 0.5 mA | 133.3 uA | 132.6 uA | 131.6 uA | at least 100 uA | pump_spm |
+| battery current at ratio 0.32, Isc 0.25 mA | 39.0 uA | 38.8 uA | 38.0 uA | at least 30 uA | pump_sm |
 | mode chosen at ratios 0.75, 0.56, 0.32 (gain) | 2, 3, 5 | 2, 3, 5 | 2, 3, 5 | 2, 3, 5 | pump_pm, pump_spm, pump_sm |
-| controller current | 15.0 uA | 12.1 uA | 20.4 uA | at most 20 uA at tt | pump_pm |
-| pump efficiency at ratio 0.75 | 75.7% | 77.4% | 74.0% | | pump_pm |
+| controller current | 14.8 uA | 12.1 uA | 20.0 uA | at most 20 uA at tt | pump_pm |
+| pump efficiency at ratio 0.75 | 75.7% | 77.4% | 73.9% | | pump_pm |
 | array voltage while pumping at ratio 0.75 | 2.32 V | 2.29 V | 2.35 V | | pump_pm |
 | edges of decided and of each mode register, every pump run | 1 | 1 | 1 | at most 1 | pump_* |
 | edges of decided and the mode registers before the first window closes | 0 | 0 | 0 | none | pump_* |
 | current into the IP in the window, largest 50 ns average (pm, spm, sm) | 0.01, 0.03, 0.03 uA | 0.002, 0.014, 0.014 uA | 0.02, 0.09, 0.08 uA | at most 10 uA | pump_* |
-| largest top-plate excursion above vout, four cells (spm, sm) | 0.08, 0.21 V | 0.10, 0.40 V | 0.09, 0.10 V | at most 0.4 V | pump_spm, pump_sm |
+| largest top-plate excursion above vout, four cells (spm, sm) | 0.08, 0.21 V | 0.10, 0.37 V | 0.09, 0.10 V | at most 0.4 V | pump_spm, pump_sm |
 | charge-stop threshold | 4.229 V | 4.235 V | 4.214 V | 4.15 to 4.25 V | charge_stop |
 | charge-stop threshold, 20 mismatch samples | 4.204 to 4.235 V | | | 4.15 to 4.25 V | charge_stop |
 | largest comparator offset after trim, 20 samples | 2.79 mV | | | at most 10 mV | offset |
@@ -78,20 +78,22 @@ CPU time of one run, one thread, from the CI run that made the table:
 
 | bench | CPU each | runs in CI |
 |---|---|---|
-| pump_pm, pump_spm, pump_sm | 18 to 26 min | 9 |
-| r2_window | 4 to 5 min | 3 |
+| pump_pm, pump_spm, pump_sm | 30 to 49 min | 9 |
+| r2_window | about 8 min | 3 |
 | charge_stop, r9_open_sense | about 1 min | 23 and 3, and 3 under the planted divider fault |
 | model (cell fit, four-cell pump, model) | about 1 min | 3, and 3 under the planted capacitor fault |
 | offset | about 1 min | 20 |
 | cell_pm, r4_brownout | about 25 s | 3 each, and 3 of cell_pm on the drawn cell alone |
-| startup, dr1_novdd, sh_loop | 2 to 17 s | 3 each |
+| startup, dr1_novdd, sh_loop | 2 to 15 s | 3 each |
 | trim logic testbenches, OpenROAD flow | under 1 s, about 90 s | 1 each |
 
 The whole-circuit runs were timed in CI with eight of them sharing the 8 cores (ngspice's elapsed
-time of each run); an idle core runs one faster. The clean-clone `.ci/run` of commit c9bfc4e took 43
-minutes of wall time and 250 CPU-minutes on 8 cores, the signoff run of the charger 40 minutes of it,
+time of each run); an idle core runs one faster. The clean-clone `.ci/run` of commit eb5f61e took 74
+minutes of wall time and 410 CPU-minutes on 8 cores, the signoff run of the charger 72 minutes of it,
 against the 150 CPU-minutes and 30 minutes that the project aims at (signoff/pending). Two recorded
-whole-circuit runs shared the machine with it.
+whole-circuit runs shared the machine with it for its first 30 minutes. The run of c9bfc4e, whose
+whole-circuit decks used chgtol 1e-13, took 43 minutes and 250 CPU-minutes; that setting was dropped
+(doc/notes.rst).
 
 ## Use
 
