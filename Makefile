@@ -5,11 +5,12 @@ BENCHES := pump_pm pump_spm pump_sm charge_stop offset sh_loop startup r2_window
 
 .PHONY: all test ci $(BENCHES) clean
 
-all: trim layout
+all: trim layout gates
 
 include mk/trim.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/gates.mk
 include mk/layout.mk
 include mk/records.mk
 include mk/model.mk

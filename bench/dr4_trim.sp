@@ -2,16 +2,27 @@ windows during the start-up trim at ratio 0.75, Isc 1 mA, into 4.2 V
 .param isc=1m voc=3.94 vbat_v=4.2
 .include $ROOT/bench/array.inc
 * one window ends inside the trim, the next one spans the rise of ready
-vsmp smpsrc 0 pwl(0 0 1u 0 1.001u {vdd} 3.5u {vdd} 3.501u 0 4u 0 4.001u {vdd} 9u {vdd} 9.001u 0)
+vsmp smpsrc 0 pwl(0 0 1.05u 0 1.051u {vdd} 3.55u {vdd} 3.551u 0 4.05u 0 4.051u {vdd} 9.05u {vdd} 9.051u 0)
 .include $ROOT/bench/whole_env.inc
+.include $ROOT/bench/logic_cosim.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vsa vbat ready mode1 mode0 xtop.xctrl.decided vpin#branch varr#branch
-tran 2n 10.5u 0 5n
-wrdata trimwin.txt v(xtop.xctrl.decided) v(mode1) v(mode0) v(ready) v(vsa) i(vpin) i(varr)
+* trtol stays at 7, which ngspice would cut to 1 for the XSPICE devices, and the step may reach
+* 20 ns; the convergence record (make convergence) sets reference_tolerances to run the same deck
+* at trtol 1 and a 5 ns step instead.
+if $?reference_tolerances eq 0
+  set xtrtol=7
+end
+save vsa vbat ready mode1 mode0 decided vpin#branch varr#branch
+if $?reference_tolerances
+  tran 2n 10.5u 0 5n
+else
+  tran 2n 10.5u 0 20n
+end
+wrdata trimwin.txt v(decided) v(mode1) v(mode0) v(ready) v(vsa) i(vpin) i(varr)
 rusage totalcputime
 .endc
 .end

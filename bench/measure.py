@@ -88,15 +88,15 @@ def top_plate_over(table, start, stop, cells=4):
     return max(worst)
 
 
-# bench/whole.inc: one window from 5.5 to 15.5 us, decision by 16.5 us, pumping to 46 us
-WHOLE = {"window": (5.5e-6, 15.5e-6), "decided_at": 20e-6, "average": (26e-6, 46e-6)}
+# bench/whole.inc: one window from 5.55 to 15.55 us, decision by 16.5 us, pumping to 46 us
+WHOLE = {"window": (5.55e-6, 15.55e-6), "decided_at": 20e-6, "average": (26e-6, 46e-6)}
 
 
 def whole_circuit(table, supply):
     time = column(table, "time")
     start, stop = WHOLE["average"]
     at = WHOLE["decided_at"]
-    decided = column(table, "v(xtop.xctrl.decided)")
+    decided = column(table, "v(decided)")
     mode1 = column(table, "v(mode1)")
     mode0 = column(table, "v(mode0)")
     gain = mode_gain(logic_level(time, decided, at, supply), logic_level(time, mode1, at, supply),
@@ -131,7 +131,18 @@ def whole_circuit(table, supply):
                            for signal in (decided, mode1, mode0)),
         "irev_window_ua": 1e6 * largest_average(time, into_ip, 50e-9, *WHOLE["window"]),
         "top_over_v": top_plate_over(table, start, stop),
-    }
+    } | trim_codes(table, supply, at)
+
+
+def trim_codes(table, supply, at):
+    """Codes of the three comparators' trim DACs at one instant, bit 4 the most significant."""
+    time = column(table, "time")
+    codes = {}
+    for bank in ("hi", "lo", "ld"):
+        bits = [logic_level(time, column(table, f"v(c_{bank}{bit})"), at, supply) for bit in range(5)]
+        codes[f"code_{bank}"] = sum(value << bit for bit, value in enumerate(bits))
+    codes["trim_codes"] = 1024 * codes["code_hi"] + 32 * codes["code_lo"] + codes["code_ld"]
+    return codes
 
 
 def count_edges(time, value, supply, start, stop):
@@ -183,7 +194,7 @@ def charge_stop_run(table, supply):
     if time[-1] <= window_end:
         raise MeasureError("the run ends inside the window")
     start, stop = WHOLE["average"]
-    decided = column(table, "v(xtop.xctrl.decided)")
+    decided = column(table, "v(decided)")
     ibat = average(time, column(table, "i(vbatoc)"), start, stop)
     return {
         "stops_20us": count_falls(time, decided, supply, window_end, time[-1])
@@ -301,7 +312,7 @@ def switch_junctions(worst):
 def trim_windows(table, supply):
     """Windows that end inside the trim or span the rise of ready: nothing may latch before ready."""
     time = column(table, "time")
-    decided = column(table, "v(xtop.xctrl.decided)")
+    decided = column(table, "v(decided)")
     mode1 = column(table, "v(mode1)")
     mode0 = column(table, "v(mode0)")
     ready_at = first_rise(time, column(table, "v(ready)"), supply)
@@ -316,15 +327,15 @@ def trim_windows(table, supply):
     } | reverse_currents(table, time[0], first_rise(time, decided, supply) + UNPARK)
 
 
-# bench/two_windows.inc: windows from 5.5 to 15.5 us and from 24 to 34 us, run to 42 us
-TWO_WINDOWS = {"first": (5.5e-6, 15.5e-6, 17.5e-6, 23.5e-6), "second": (24e-6, 34e-6, 36e-6, 41.9e-6)}
+# bench/two_windows.inc: windows from 5.55 to 15.55 us and from 24.05 to 34.05 us, run to 42 us
+TWO_WINDOWS = {"first": (5.55e-6, 15.55e-6, 17.5e-6, 23.5e-6), "second": (24.05e-6, 34.05e-6, 36e-6, 41.9e-6)}
 
 
 def two_windows(table, supply):
     """Mode, sample and battery current after each of two windows, the sequence edges, the peak
     current from the battery into the IP after the first pumping interval, and well forward bias."""
     time = column(table, "time")
-    decided = column(table, "v(xtop.xctrl.decided)")
+    decided = column(table, "v(decided)")
     mode1 = column(table, "v(mode1)")
     mode0 = column(table, "v(mode0)")
     vkh = column(table, "v(xtop.xctrl.vkh)")
@@ -357,7 +368,7 @@ def one_window(table, supply):
     time = column(table, "time")
     start, stop = WHOLE["window"]
     end = time[-1] - 0.1e-6
-    decided = column(table, "v(xtop.xctrl.decided)")
+    decided = column(table, "v(decided)")
     figures = {
         "mode_gain": mode_gain(logic_level(time, decided, end, supply),
                                logic_level(time, column(table, "v(mode1)"), end, supply),

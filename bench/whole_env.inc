@@ -18,7 +18,7 @@ vclk clksrc 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 xbufclk clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xbufsmp smpsrc 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 
-.include $ROOT/bench/trim_cosim.inc
+.include $ROOT/bench/logic_io.inc
 
 * device under test
 .option klu
@@ -44,6 +44,7 @@ xbufsmp smpsrc 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 .include $ROOT/design/rcp_pump.spice
 .include $ROOT/design/rcp_ctrl.spice
 .include $ROOT/design/rcp_top.spice
-xtop vsa vbat_ip vbsns vref vdd 0 clk smp ready mode1 mode0 full
-+ trim_ready cal rst_n cmp_hi cmp_lo cmp_ld
-+ c_hi4 c_hi3 c_hi2 c_hi1 c_hi0 c_lo4 c_lo3 c_lo2 c_lo1 c_lo0 c_ld4 c_ld3 c_ld2 c_ld1 c_ld0 rcp_top
+xtop vsa vbat_ip vbsns vref vdd 0 smp ready mode1 mode0 full
++ rst_n cmp_hi cmp_lo cmp_ld trim_ready cal clk_mode clk_ld phase park mode1_l mode0_l
++ c_hi4 c_hi3 c_hi2 c_hi1 c_hi0 c_lo4 c_lo3 c_lo2 c_lo1 c_lo0 c_ld4 c_ld3 c_ld2 c_ld1 c_ld0
++ en_in0 en_in1 en_in2 en_in3 en_ser0 en_ser1 en_ser2 en_ser3 en_out0 en_out1 en_out2 en_out3 rcp_top

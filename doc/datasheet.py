@@ -376,7 +376,7 @@ def plot_sequence(path, table, supply, source):
     current.plot(1e6 * centre, 1e6 * average, color="C2")
     current.set_ylabel("ibat, uA\n(200 ns avg)")
 
-    names = [("ready", "v(ready)"), ("decided", "v(xtop.xctrl.decided)"), ("mode[1]", "v(mode1)"), ("mode[0]", "v(mode0)")]
+    names = [("ready", "v(ready)"), ("decided", "v(decided)"), ("mode[1]", "v(mode1)"), ("mode[0]", "v(mode0)")]
     for offset, (label, name) in enumerate(reversed(names)):
         logic.plot(microseconds, offset + 0.8 * measure.column(table, name) / supply, color="C3")
     logic.set_yticks([offset + 0.4 for offset in range(len(names))], [label for label, _ in reversed(names)])

@@ -26,13 +26,13 @@ Block diagram
                |      |  rcp_cell0 -- rcp_cell1 -- rcp_cell2 -- rcp_cell3      |              |
                |      +----^ phase, park ---------^ en_in/ser/out[3:0] --------+              |
                |           |                      |                                           |
-          div_array   rcp_clkgen <-- halt     rcp_decode <-- hi, lo, full             div_battery
-               | vk        ^ clk, ready, decided  ^ smp                                 | t66 t44 tld
+          div_array       rcp_logic (SystemVerilog) <-- clk, smp, hi, lo, full        div_battery
+               | vk                                                                     | t66 t44 tld
              rcp_sh -- vkh ------------------> rcp_cmp (hi) <-- t66 --------------------+
                           +------------------> rcp_cmp (lo) <-- t44 --------------------+
                                       full <-- rcp_cmp (ld) <-- tld --------------------+
                                                      ^ tref <-- div_ref <-- vref 1.2 V
-           rcp_trim (SystemVerilog) -- trim codes, cal --> three rcp_cmp
+           rcp_logic -- trim codes, cal, comparator clocks --> three rcp_cmp
            rcp_bias, rcp_por --> every controller block
 
 .. list-table::
@@ -50,15 +50,14 @@ Block diagram
    * - rcp_pump
      - wiring
      - Four cells. Cell 0 takes its series input from vsa and cell 3 from cell 2.
-   * - rcp_clkgen
-     - 1.8 V kit cells
-     - Glitch-free clock gate, enabled by ready and decided and not halt (the window or the charge
-       stop), taken on the falling clk edge. It drives phase and park to the four cells, and strobes
-       the charge-stop comparator on every rising clk edge during the trim and on one in 16 after it.
-   * - rcp_decode
-     - 1.8 V kit cells
-     - Window synchroniser, mode strobe, mode registers, charge-stop latch, decided flag and the
-       twelve switch enables.
+   * - rcp_logic
+     - SystemVerilog, 1.8 V kit cells
+     - The sequencing logic and the start-up trim in one synthesised block: window synchroniser,
+       mode strobe, mode registers, charge-stop latch, decided flag, the twelve switch enables, and
+       the glitch-free pump clock gate, enabled by ready and decided and not halt (the window or the
+       charge stop) and taken on the falling clk edge, which drives phase and park to the four cells.
+       It strobes the charge-stop comparator on every rising clk edge during the trim and on one in
+       16 after it, and stops the trim's clock once ready.
    * - rcp_sh
      - 1.8 V, MIM
      - Sample buffer A1, sample switch, 1 pF hold capacitor and hold buffer A2 (vkh).
@@ -283,7 +282,7 @@ Charge stop
 The charge-stop comparator compares tld = 0.2·vbsns with tref. Its threshold is centred at 4.220 V
 with the trim code at its ideal value, to leave room for mismatch inside the limit. After the trim
 it is strobed on one rising clk edge in 16 (3.2 us). Its output full is taken on the falling edge
-and, once ready, sets the stop latch in rcp_decode. The stop parks the pump clock and clears decided
+and, once ready, sets the stop latch in rcp_logic. The stop parks the pump clock and clears decided
 one clk later, so every switch turns off by the same path as at a window, and it lasts until the
 next window clears it. The pump therefore stops at most once a window, and the hysteresis of the
 stop is in time (one window period) rather than in voltage: after each window the comparator is
@@ -367,7 +366,7 @@ The model's three comparators are instances of model/rcp_cmp_model.sv: a latched
 rising clock edge from the signal, an input-referred offset and the five-bit trim (3.75 mV a code,
 half a step more under cal), 30 ns after the edge, and random when the code or cal changed less
 than 60 ns before it. In rcp_model each carries an offset of half a step that code 15 cancels; the
-trim logic's self-checking bench (tests/logic/tb_rcp_trim.sv) drives rcp_trim with the same three
+logic's self-checking bench (tests/logic/tb_rcp_logic.sv) drives rcp_logic with the same three
 instances at the offsets of its cases.
 
 .. figure:: datasheet_ratio.png

@@ -168,6 +168,42 @@ Trim still running when the codes were read
    At ss_cold rst_n is released at 5.2 us and ready rises at 7.7 us, so a bench that read the codes
    at 7 us caught the search midway. offset and charge_stop wait for ready in 0.5 us steps.
 
+Sequencing logic
+----------------
+
+Kit flip-flops in the transistor benches
+   rcp_decode and rcp_clkgen were kit cells in SPICE, 736 MOSFETs that saw every clk edge, and
+   the kit netlist gives their inner nodes neither junction nor wire capacitance. Those nodes set
+   many of the time points, and the trapezoidal rule rang on them at larger steps (the register
+   flips below). Both blocks are now rtl/rcp_logic.sv, with the trim, co-simulated in every bench
+   but one. Kit cells stand between the logic and the analog blocks (bench/logic_io.inc), and
+   benches take those cells from their extracted layout. The sequence is the same cycle for cycle,
+   with two changes that the netlists allowed: run now has an asynchronous reset instead of an
+   unknown value until the first falling edge, and the divide-by-16 of the charge-stop strobe is a
+   synchronous counter whose rising edges fall on the same clk edges as the ripple divider's.
+
+Co-simulated outputs beyond 32 bits
+   With all 37 outputs in one vector the co-simulation never finished. The Icarus interface of
+   d_cosim handles at most 32 bits a port and its bit mask wraps on a wider one, so the wrapper
+   has two output vectors (17 trim bits and 20 sequence bits), which d_cosim lays end to end.
+   d_cosim adds its own delay of 1 ns to each output change, so an output follows its clk edge by
+   about 2.7 ns through the bridges.
+
+Stale charge-stop decision after the trim
+   The charge-stop comparator holds its last calibration decision until its next strobe, up to 16
+   clk later, and the stop latch reads it as soon as ready is high. In the logic bench stop was set
+   right after ready in 31 of 66 trims. Nothing pumps before the first window and the window clears
+   the stop, so the charger's sequence is unaffected, but the stop output must not be taken as a
+   charge stop before the first window has closed. It is left as it was.
+
+Kit cells inside the analog schematics
+   rcp_por (one inv_2) and rcp_sh (two inv_1) contain kit inverters. signoff gives a kit cell that
+   a [library] schematic instantiates the kit's own netlist, without junction areas or wire
+   capacitance, even where a [[cell]] entry asks for its extracted layout; only a cell that the
+   deck itself names gets the extracted netlist. In pump_gates the routed logic names inv_1, so
+   there the extracted inv_1 is defined first and ngspice ignores rcp_sh's copy. The three
+   inverters drive local nodes only (the reset output and the sample switch's gates).
+
 Whole-circuit runs
 ------------------
 
@@ -356,3 +392,43 @@ DRC of the first layout
    Metal-5 spacing of 1.5 um against 1.6 um, metal 5 enclosing via4 by less than 0.31 um at the bus
    ends, licon.7 on the deep n-well ring tap, and MIM contact-width errors from a via4 on a top plate
    over its contact array. The vias now sit on metal-4 tabs beside the plates.
+
+Fingers extracted one by one
+   Magic writes every finger of a multi-finger device as its own MOSFET, so signoff's extraction
+   of rcp_cell holds 242 MOSFETs where the schematic has 95, and the four-cell runs spent most of
+   their time in them. ``make layout`` now also writes build/layout/rcp_cell_merged.spice, which
+   signoff simulates through the cell's ``extracted`` key. layout/rcp_cell_extract.tcl extracts a
+   second drawing of the cell that carries a label on every track (RCP_DEBUG), with capacitance
+   only and no capacitor threshold, so that every inner net has its schematic name. Its devices
+   and capacitors equal those of signoff's extraction, apart from 53 capacitors of zero value.
+   layout/merge_parallel.py then writes the fingers of one width that share gate, body and both
+   diffusions, in either order, as one device of the finger's width with m and mult set to the
+   number of fingers. The areas and perimeters of each side are summed and divided among the
+   fingers. The cell keeps 95 MOSFETs (380 in four cells against 968), its 24 MIM units and 574
+   capacitors (4,248 fF), and LVS matches it to the schematic.
+
+   Two other forms were tried. Magic's own ``ext2spice merge`` multiplies the first finger's areas
+   and perimeters by M, which put 11.6 um2 on the drain of xmn2 (t2) against 7.25 um2. Summed
+   widths with nf gave the DC currents of the fingers but not their switching. In a bench of its
+   own the 30-finger output switch turned off with a 5% lower peak current, and cell_pm at tt read
+   96.67 uA and 1.04 pC. The form with m follows the fingers, as the table shows.
+
+   The four-cell pump in parallel mode is the pump of the model bench (Voc 3.94 V, Isc 1 mA), and
+   the serial run is bench/records/pump_serial.sp, where vsa settles at 1.27 V. CPU is that of the
+   ngspice run, on one thread while other runs shared the machine, and varies by about a quarter
+   between repeats (38.9 and 50.1 s for the merged cell at tt).
+
+   =====================  ========  ===========  ==========  ==========  ===========  =======
+   run                    netlist   ibat (uA)    qback (pC)  over (V)    under (V)    CPU (s)
+   =====================  ========  ===========  ==========  ==========  ===========  =======
+   cell_pm, tt            fingers   96.85        1.433       0.1116      0.0899       107
+   cell_pm, tt            merged    96.85        1.429       0.1116      0.0899       50
+   cell_pm, ss_cold       fingers   113.42       0.885       0.1158      0.0902       91
+   cell_pm, ss_cold       merged    113.42       0.883       0.1158      0.0902       52
+   cell_pm, ff_hot        fingers   80.96        1.552       0.1055      0.0884       92
+   cell_pm, ff_hot        merged    80.96        1.548       0.1055      0.0884       52
+   parallel pump, tt      fingers   417.31                                            69
+   parallel pump, tt      merged    417.37                                            31
+   serial pump, ss_cold   fingers   38.687                                            304
+   serial pump, ss_cold   merged    38.689                                            137
+   =====================  ========  ===========  ==========  ==========  ===========  =======

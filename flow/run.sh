@@ -3,15 +3,20 @@ set -euo pipefail
 
 root=$(pwd)
 work=$root/build/flow
-results=$work/results/sky130hd/rcp_trim/base
-logs=$work/logs/sky130hd/rcp_trim/base
-reports=$work/reports/sky130hd/rcp_trim/base
+results=$work/results/sky130hd/rcp_logic/base
+logs=$work/logs/sky130hd/rcp_logic/base
+reports=$work/reports/sky130hd/rcp_logic/base
 cores=$(nproc)
-if (( cores > 4 )); then cores=4; fi
+if (( cores > 2 )); then cores=2; fi
 
 setting() {
   make -s --no-print-directory -f "$root/flow/config.mk" -f <(printf 'print:\n\t@echo $(%s)\n' "$1") print
 }
+
+# Every run empties build/flow, so a second run in the same tree waits for the first.
+mkdir -p "$root/build"
+exec 9> "$root/build/flow.lock"
+flock 9
 
 rm -rf "$work"
 mkdir -p "$work"

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // Real-number model of rcp_cmp, the latched comparator with its five-bit trim DAC, as rcp_model and
-// the trim logic's self-checking bench (tests/logic/tb_rcp_trim.sv) both use it. Voltages are
+// the logic's self-checking bench (tests/logic/tb_rcp_logic.sv) both use it. Voltages are
 // input-referred, in mV. On each rising clk edge the latch decides whether the signal, plus the
 // comparator's offset and the trim, is positive; the output follows the edge by the decision delay
 // and holds until the next edge, as the set-reset latch behind the StrongARM does. Under cal both

@@ -30,7 +30,7 @@ module rcp_model;
   localparam real V_TREF = 0.844;       // tref, 0.2 times the centred 4.22 V stop
   localparam logic [4:0] CMP_CODE = 5'd15;  // trim code of each comparator: the charge-stop code at tt (charge_stop)
   localparam real CMP_OFFSET_MV = 1.875;  // an offset of half a step, which that code cancels
-  localparam int LD_DIVIDE = 16;        // rcp_clkgen strobes the charge stop on one rising clk in 16
+  localparam int LD_DIVIDE = 16;        // rcp_logic strobes the charge stop on one rising clk in 16
 
   // sequence of the whole-circuit benches
   localparam real T_READY = 5e-6;       // trim done
@@ -173,7 +173,7 @@ module rcp_model;
       end
 
       // charge stop, strobed on one rising clk in 16; once trimmed, a full reading stops the pump,
-      // with its switches off, until the next window clears the stop (rcp_decode)
+      // with its switches off, until the next window clears the stop (rcp_logic)
       clk_ld = at_rise && (step / (2 * STEPS_PER_EDGE)) % LD_DIVIDE == 0;
       full = cmp_ld;
       if (smp)

@@ -62,6 +62,15 @@ def test_whole_circuit_case():
     assert figures["early_edges"] == 0
     assert figures["irev_window_ua"] == pytest.approx(7, rel=0.01)
     assert figures["top_over_v"] == pytest.approx(0.25, abs=0.005)
+    assert (figures["code_hi"], figures["code_lo"], figures["code_ld"]) == (22, 9, 15)
+    assert figures["trim_codes"] == 22 * 1024 + 9 * 32 + 15
+
+
+def test_trim_code_undecided_bit_fails():
+    table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
+    table["v(c_lo2)"] = np.full_like(table["time"], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_circuit(table, supply=1.8)
 
 
 def test_whole_circuit_flags_a_flipping_register():
@@ -245,13 +254,12 @@ def test_charge_stop_run_without_stops():
 
 
 def test_charge_stop_run_counts_stops():
-    # decided high from 16 to 18 us and from 26 to 27 us: two stops in the 30.5 us after the window
+    # decided high from 16 to 18 us and from 26 to 27 us: two stops in the 30.45 us after the window
     table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
     time = table["time"]
-    table["v(xtop.xctrl.decided)"] = np.where(((time > 16e-6) & (time < 18e-6)) |
-                                              ((time > 26e-6) & (time < 27e-6)), 1.8, 0.0)
+    table["v(decided)"] = np.where(((time > 16e-6) & (time < 18e-6)) | ((time > 26e-6) & (time < 27e-6)), 1.8, 0.0)
     figures = measure.charge_stop_run(table, supply=1.8)
-    assert figures["stops_20us"] == pytest.approx(2 * 20 / 30.5, rel=1e-3)
+    assert figures["stops_20us"] == pytest.approx(2 * 20 / 30.45, rel=1e-3)
     assert figures["starts"] == 2
 
 
@@ -273,7 +281,7 @@ def test_charge_stop_run_fails_inside_the_window():
 
 def test_charge_stop_run_missing_column_fails():
     table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
-    del table["v(xtop.xctrl.decided)"]
+    del table["v(decided)"]
     with pytest.raises(measure.MeasureError):
         measure.charge_stop_run(table, supply=1.8)
 

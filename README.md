@@ -6,8 +6,10 @@ connected in parallel (gain 2), serial-parallel (gain 3) or serial (gain 5). The
 open-circuit-voltage sampling: every 10 ms the pump stops for a 10 us window, the array settles to its
 open-circuit voltage Voc, a sample-and-hold takes k·Voc (k = 0.8), and two latched comparators compare it
 with 0.44 and 0.66 of the battery voltage. A third comparator stops the pump, with its switches off,
-at the charge-stop threshold near 4.22 V, until the next window reads it again. At power-up a small logic block trims the offset of each comparator and only then
-releases the pump clock.
+at the charge-stop threshold near 4.22 V, until the next window reads it again. At power-up the logic block trims the offset of each comparator and only then
+releases the pump clock. The sequencing logic and the trim are synthesisable SystemVerilog
+(rtl/rcp_logic.sv), co-simulated under Icarus in the benches and run once as its routed netlist of
+kit cells (pump_gates).
 
 The design follows the published circuit "Sunlight-variation-adaptive charge pump circuit with
 self-reconfiguration for small-scale solar energy harvesting" (IEICE Electronics Express), sections 2 and 3.
@@ -20,13 +22,13 @@ self-reconfiguration for small-scale solar energy harvesting" (IEICE Electronics
             │      │  rcp_cell0 ── rcp_cell1 ── rcp_cell2 ── rcp_cell3   │               │
             │      └────▲ phase, park ─────────▲ en_in/ser/out[3:0]────┘               │
             │           │                      │                                        │
-       div_array   rcp_clkgen ◄── halt     rcp_decode ◄── hi, lo, full            div_battery
-            │ vk        ▲ clk, ready, decided  ▲ smp                               │ t66 t44 tld
+       div_array       rcp_logic (SystemVerilog) ◄── clk, smp, hi, lo, full       div_battery
+            │ vk                                                                   │ t66 t44 tld
           rcp_sh ── vkh ───────────────────► rcp_cmp (hi) ◄── t66 ────────────────┤
                        └───────────────────► rcp_cmp (lo) ◄── t44 ────────────────┤
                                      full ◄─ rcp_cmp (ld) ◄── tld ────────────────┘
                                                    ▲ tref ◄── div_ref ◄── vref 1.2 V
-        rcp_trim (SystemVerilog) ── trim codes, cal ──► three rcp_cmp
+        rcp_logic ── trim codes, cal, comparator clocks ──► three rcp_cmp
         rcp_bias, rcp_por ──► every controller block        clk 5 MHz, smp 100 Hz, vdd 1.8 V
 ```
 
@@ -102,7 +104,7 @@ at a ratio of 0.75), printing its figures:
 
     make pump_pm
 
-The tests, as CI runs them (the measurement scripts under pytest and the trim logic's own testbenches):
+The tests, as CI runs them (the measurement scripts under pytest and the logic's own testbenches):
 
     make test
 
@@ -119,10 +121,10 @@ doc/design_review.rst.
 ## Tools
 
 The project needs `signoff`, the sign-off command of this design environment, with ngspice 45 (with
-XSPICE and Icarus co-simulation), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT` and, for the trim
+XSPICE and Icarus co-simulation), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT` and, for the
 logic's flow, OpenROAD-flow-scripts under `$FLOW_HOME`, and Magic for the drawn cell. Python 3 with numpy and pytest runs the
-measurement scripts; `.ci/run` installs them from the Debian packages where they are missing. The
-datasheet's plots need matplotlib (Debian python3-matplotlib), outside CI.
+measurement scripts, and matplotlib (Debian python3-matplotlib) the datasheet's plots and their test;
+`.ci/run` installs them from the Debian packages where they are missing.
 
 Only a run of `signoff run` on a configuration of signoff/ whose last line is SIGNOFF PASS is signed off.
 Every requirement that is not met yet is listed with its reason in `signoff/pending`.
@@ -132,8 +134,9 @@ Every requirement that is not met yet is listed with its reason in `signoff/pend
 | folder | contents |
 |---|---|
 | design/ | one SPICE subcircuit a block |
-| layout/ | the Magic script that draws rcp_cell, and the script that pictures it |
-| rtl/ | the start-up trim search and its co-simulation wrapper |
+| layout/ | the Magic script that draws rcp_cell, its own extraction with the fingers merged, and the script that pictures it |
+| rtl/ | the sequencing logic with the start-up trim search, and their co-simulation wrappers |
+| flow/ | the OpenROAD flow script of the logic, and the converter of its routed netlist to SPICE |
 | model/ | the real-number model of the charger and of its comparator, its parameter fit and the model bench |
 | bench/ | ngspice testbenches and their Python measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
