@@ -1,9 +1,13 @@
-"""Compares the figures of two signoff sim runs of the same benches, one at the default tolerances
-and one at the tolerances the product decks use, for the convergence record (make convergence)."""
+"""Compares the figures of two signoff sim runs of the same benches, one at the tolerances that
+ngspice sets and one at trial tolerances, for the convergence record (make convergence)."""
 import argparse
 import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
 
 # outcomes that must agree exactly
 DISCRETE = {"mode_gain", "decided_edges", "mode1_edges", "mode0_edges", "early_edges",
@@ -16,7 +20,8 @@ FLOORS = {"irev_window_ua": 10.0, "top_over_v": 0.4, "fb_max_v": 0.3, "start_exc
 TOLERANCE = 0.005
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-CPU = re.compile(r"^Total CPU time \(seconds\) = ([0-9.eE+-]+)")
+SUPPLY = re.compile(r"^\.param vdd=([0-9.eE+-]+)\s*$", re.MULTILINE)
+CPU = re.compile(r"^Total (?:CPU|elapsed) time \(seconds\) = ([0-9.eE+-]+)")
 
 
 class RecordError(Exception):
@@ -51,6 +56,33 @@ def read_figures(path):
     return figures, seconds
 
 
+def supply_of(folder):
+    """The corner's vdd, from the deck that signoff wrote into the run's folder."""
+    path = os.path.join(folder, "run.sp")
+    try:
+        with open(path) as handle:
+            found = SUPPLY.findall(handle.read())
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}")
+    if len(set(found)) != 1:
+        raise RecordError(f"{path}: no single vdd parameter")
+    return float(found[0])
+
+
+def run_figures(folder, kind):
+    """Figures of one run: those the deck printed and those its post measurement computes from the
+    waveforms that the deck wrote."""
+    figures, seconds = read_figures(os.path.join(folder, "run.log"))
+    if kind not in measure.KINDS:
+        raise RecordError(f"unknown measurement {kind!r}")
+    filename, function = measure.KINDS[kind]
+    try:
+        figures.update(function(measure.read_table(os.path.join(folder, filename)), supply_of(folder)))
+    except measure.MeasureError as error:
+        raise RecordError(f"{folder}: {error}")
+    return figures, seconds
+
+
 def compare(reference, candidate):
     """Figures that disagree, as (name, reference, candidate, relative difference) rows, and the
     largest relative difference of the continuous figures."""
@@ -73,26 +105,27 @@ def compare(reference, candidate):
     return disagree, worst
 
 
-def run_log(folder, bench, corner):
-    return os.path.join(folder, "spec", bench, corner, "run.log")
+def run_folder(folder, bench, corner):
+    return os.path.join(folder, "spec", bench, corner)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("reference", help="signoff sim output folder at the default tolerances")
-    parser.add_argument("candidate", help="signoff sim output folder at the product tolerances")
-    parser.add_argument("--benches", required=True)
+    parser.add_argument("reference", help="signoff sim output folder at the tolerances that ngspice sets")
+    parser.add_argument("candidate", help="signoff sim output folder at the trial tolerances")
+    parser.add_argument("--benches", required=True, help="BENCH:KIND pairs, KIND the measurement that its post runs")
     parser.add_argument("--corners", required=True)
     arguments = parser.parse_args(argv[1:])
 
     status = 0
-    print("| bench | corner | CPU s, default | CPU s, product | largest difference | disagreeing |")
+    print("| bench | corner | ngspice s, default | ngspice s, trial | largest difference | disagreeing |")
     print("|---|---|---|---|---|---|")
-    for bench in arguments.benches.split(","):
+    for pair in arguments.benches.split(","):
+        bench, _, kind = pair.partition(":")
         for corner in arguments.corners.split(","):
             try:
-                reference, reference_cpu = read_figures(run_log(arguments.reference, bench, corner))
-                candidate, candidate_cpu = read_figures(run_log(arguments.candidate, bench, corner))
+                reference, reference_cpu = run_figures(run_folder(arguments.reference, bench, corner), kind)
+                candidate, candidate_cpu = run_figures(run_folder(arguments.candidate, bench, corner), kind)
                 disagree, worst = compare(reference, candidate)
             except RecordError as error:
                 print(f"| {bench} | {corner} | | | | not compared: {error} |")

@@ -10,17 +10,16 @@ vsmp smpsrc 0 pwl(0 0 1.05u 0 1.051u {vdd} 3.55u {vdd} 3.551u 0 4.05u 0 4.051u {
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* trtol stays at 7, which ngspice would cut to 1 for the XSPICE devices, and the step may reach
-* 20 ns; the convergence record (make convergence) sets reference_tolerances to run the same deck
-* at trtol 1 and a 5 ns step instead.
-if $?reference_tolerances eq 0
+* The deck runs at the tolerances that ngspice sets. The convergence record (make convergence) sets
+* trial_tolerances to run it at trtol 7 and a 20 ns step, which moved trim codes (doc/notes.rst).
+if $?trial_tolerances
   set xtrtol=7
 end
 save vsa vbat ready mode1 mode0 decided vpin#branch varr#branch
-if $?reference_tolerances
-  tran 2n 10.5u 0 5n
-else
+if $?trial_tolerances
   tran 2n 10.5u 0 20n
+else
+  tran 2n 10.5u 0 5n
 end
 wrdata trimwin.txt v(decided) v(mode1) v(mode0) v(ready) v(vsa) i(vpin) i(varr)
 rusage totalcputime

@@ -9,18 +9,17 @@ vsmp smpsrc 0 pwl(0 0 5.55u 0 5.551u {vdd} 15.55u {vdd} 15.551u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* trtol stays at 7, which ngspice would cut to 1 for the XSPICE devices, and the step may reach
-* 20 ns; the convergence record (make convergence) sets reference_tolerances to run the same deck
-* at trtol 1 and a 5 ns step instead.
-if $?reference_tolerances eq 0
+* The deck runs at the tolerances that ngspice sets. The convergence record (make convergence) sets
+* trial_tolerances to run it at trtol 7 and a 20 ns step, which moved trim codes (doc/notes.rst).
+if $?trial_tolerances
   set xtrtol=7
 end
 .include $ROOT/bench/start_nodes.inc
 save mode1 mode0 ready decided vpin#branch varr#branch xtop.xpump.xcell0.gin xtop.xpump.xcell0.gser xtop.xpump.xcell0.gout xtop.xpump.xcell1.gin xtop.xpump.xcell1.gser xtop.xpump.xcell1.gout xtop.xpump.xcell2.gin xtop.xpump.xcell2.gser xtop.xpump.xcell2.gout xtop.xpump.xcell3.gin xtop.xpump.xcell3.gser xtop.xpump.xcell3.gout
-if $?reference_tolerances
-  tran 2n 17u 0 5n
-else
+if $?trial_tolerances
   tran 2n 17u 0 20n
+else
+  tran 2n 17u 0 5n
 end
 .include $ROOT/bench/start_check.inc
 if excursion le 0.5

@@ -253,7 +253,7 @@ ff_hot in ``signoff run``.
        With the battery above the stop the battery lost 1.6 uA at tt (vbat 4.30 V); in a pump_pm
        run whose stop sat at about 4.220 V against the 4.2 V battery (chgtol 1e-11), full rose 16
        times from 21.5 to 46 us and the pump stopped and restarted with it.
-     - A stop latch in rcp_decode. full is taken on the falling clk edge, and once ready it sets the
+     - A stop latch in the sequencing logic (now rcp_logic). full is taken on the falling clk edge, and once ready it sets the
        latch; the latch parks the clock and clears decided one clk later, by the same path as the
        window, so every switch turns off, and only the next window clears it. The charge-stop
        comparator is strobed on one rising edge in 16 after the trim.
@@ -264,6 +264,93 @@ ff_hot in ``signoff run``.
        never started and the battery lost 0.20 uA at Voc 3.94 V, 0.25 uA at Voc 2.94 V and 0.25 uA
        in the dark (at most 1 uA). charge_stop and r9_open_sense read the comparator ahead of the
        latch; the stop has no voltage hysteresis, its hysteresis is the window period.
+   * - C1
+     - fatal
+     - A re-trim of the charge-stop comparator in every window, sharing cal with the mode
+       comparators, would drive full high on every 0 bit of its search, set the stop latch inside
+       the window, and walk the mode codes away from their start-up values.
+     - Not built yet: the trim runs once at start-up, before ready, while the stop latch ignores
+       full. A re-trim will have its own calibration signal, the stop latch will ignore the
+       comparator while it runs, and the mode comparators will keep their start-up codes.
+     - Pending (r7_trim_temperature).
+   * - C2
+     - serious
+     - A stop that only parks the clock leaves the parallel-mode switches on, and about 28 uA then
+       flows from the battery into the array through the parked plates.
+     - The charge stop clears decided one clk after it parks the clock, so every switch turns off by
+       the same path as at a window. The live check of the array voltage is not built yet.
+     - ``make charge-stop-runs`` (tt): with the battery above the stop the battery loses 0.20 to
+       0.25 uA. The live check: pending (r6_light_drop).
+   * - C3
+     - serious
+     - A pull-up from vbat cannot lift an open vbsns above vbat, so an open sense can never read full
+       below the threshold, and the first form of the open-sense requirement could not be met.
+     - The requirement became a stop between 4.15 and 4.25 V at the vbat pin with vbsns open on the
+       pull-up (R9).
+     - Row r9_open_sense.
+
+Review of the drawn cell
+------------------------
+
+The landing with the drawn cell, the model and the datasheet was reviewed by reading its netlists,
+benches, model and documents, by a clean-clone CI run, by whole-circuit runs at conditions that no
+bench runs, and by speed runs of pump_pm. Figures are from the extracted cell at the corner named.
+D5, D6, D8 and D10 are not built yet and stand in signoff/pending; D9 concerns the tracking of k,
+which comes after the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - test or run
+   * - D1
+     - fatal
+     - CI cost 410 to 457 CPU-minutes and 74 to 88 minutes on 8 cores. Every time point of a
+       whole-circuit run evaluated 2,131 MOSFETs: 968 in the four extracted cells (each finger a
+       device), 736 in the kit cells of rcp_decode and rcp_clkgen, 252 in the comparators.
+     - The sequencing logic is rtl/rcp_logic.sv, co-simulated under Icarus. The benches simulate
+       the project's own extraction of rcp_cell with its parallel fingers merged (95 MOSFETs a
+       cell, as in the schematic, against 242). A convergence record judged trtol 7 with a 20 ns
+       maximum step, which moved two trim codes at ss_cold, so the decks keep the tolerances that
+       ngspice sets.
+     - CPU of every bench in README.md; pending dr7_cpu_budget. pump_pm at tt took 1,824 s at the
+       default tolerances with seven other runs on the machine (about 2,500 s before), with the
+       battery current 418.14 uA against 418.1 uA. cell_pm on the merged netlist: 96.85, 113.42 and
+       80.96 uA, the same as on Magic's own to four digits, in half the time (doc/notes.rst).
+   * - D2
+     - serious
+     - Kit standard cells were simulated from the kit's netlist, with no junction areas or wire
+       capacitance.
+     - The sequencing logic left the transistor benches. Every kit cell that a bench names, among
+       them those between the logic and the analog blocks (bench/logic_io.inc), comes from its
+       extracted layout. The three kit inverters inside rcp_por and rcp_sh still get the kit's
+       netlist from signoff (pending kit_cells_in_schematics).
+     - Rows r11_* at every corner; the convergence record (doc/notes.rst).
+   * - D3
+     - serious
+     - With the logic in Icarus, pump_pm's controller current no longer contains the logic's own
+       current.
+     - pump_gates runs the routed netlist of rcp_logic (196 kit cells, each from its extracted
+       layout, and 618 fF of wire from the flow's SPEF, through flow/gates.py). The trim's clock
+       stops once ready. controller_current reads pump_gates.ictl_ua.
+     - pump_gates at tt; rows gates_* and the goals that compare it with pump_pm.
+   * - D4
+     - serious
+     - smp's edges fell exactly on rising clk edges, so the window synchroniser's outcome depended
+       on the simulator's step.
+     - smp rises at 5.55 us and falls at 15.55 us in every whole-circuit bench, 50 ns from the
+       nearest clk edge of either sense; the two-window benches use 24.05 and 34.05 us.
+     - The logic bench drives smp 1 ns before and after a clk edge, rising and falling; rows r11_*
+       at every corner.
+   * - D7
+     - minor
+     - pytest skipped the datasheet plot test in CI because matplotlib was missing.
+     - .ci/run installs python3-matplotlib.
+     - The test runs in CI.
 
 Crossings
 ---------

@@ -334,6 +334,51 @@ Tolerances with the trim co-simulated
    The same run at the default chgtol has a smooth clock edge and no flip, so the whole-circuit
    decks keep the default.
 
+Where the time of a whole-circuit run goes, logic co-simulated
+   pump_pm at tt with the logic co-simulated, the merged cell, trtol 7 and the 5 ns maximum step,
+   in segments of one run (ngspice's counts, on a machine shared by seven other runs):
+
+   ============  ===========  ===========  =======
+   interval, us  time points  iterations   CPU (s)
+   ============  ===========  ===========  =======
+   0 to 2        798          3,728        32
+   2 to 5.5      1,421        5,972        51
+   5.5 to 10     1,393        5,271        43
+   10 to 15.5    1,683        6,270        55
+   15.5 to 17    821          3,320        28
+   17 to 20      2,033        7,951        67
+   20 to 26      4,066        15,901       145
+   ============  ===========  ===========  =======
+
+   A pumping period takes 135 points and an idle one in the window 61, of which the 5 ns maximum
+   step alone sets 40. The four-cell pump of the model bench, forced to parallel mode (no XSPICE
+   device, so trtol 7), took 2,966 points to 6.6 us with a 5 ns maximum step, 2,064 with 20 ns and
+   1,997 with 50 ns, with the battery current 417.37, 417.41 and 417.38 uA. The whole-circuit decks
+   therefore allow 20 ns, under the convergence record below.
+
+Tolerances with the logic co-simulated
+   With the kit flip-flops out of the co-simulated benches, trtol 7 (``set xtrtol=7``) and a
+   20 ns maximum step were run against the tolerances that ngspice sets (trtol 1 under XSPICE, a
+   5 ns maximum step), on the merged cell (``make convergence``, cut short after the first runs).
+   Every figure that the rows judge stayed within 0.4% and every mode, decided and mode-register
+   count agreed, but in pump_pm at ss_cold the hi and lo trim codes came out 16 instead of 15, and
+   the largest top-plate excursion moved by 4 to 15%:
+
+   ==========  =======  ==================  ==================  ======================================
+   bench       corner   ngspice s, default  ngspice s, trial    disagreeing
+   ==========  =======  ==================  ==================  ======================================
+   pump_pm     tt       1,824               854                 top plate 0.1127 against 0.1174 V
+   pump_pm     ss_cold  1,870               845                 code_hi and code_lo 15 against 16,
+                                                                top plate 0.1031 against 0.1118 V
+   pump_spm    tt       1,901               815                 top plate 0.0849 against 0.0980 V
+   ==========  =======  ==================  ==================  ======================================
+
+   The trim alone at ss_cold (to 8 us) gave codes 15, 15, 15 at the default, 15, 15, 15 with only
+   the 20 ns step, 15, 16, 16 with only trtol 7, and 16, 16, 15 with both. At a corner run the
+   comparators carry no mismatch, so the last search step compares an input within a fraction of
+   a millivolt of zero, and trtol decides it. The decks therefore keep the tolerances that ngspice
+   sets. The 20 ns step alone cost the same 354 s in the trim and was not recorded further.
+
 Charge stop that stopped and restarted
    full parked the clock on the clk edge after it rose and released it on the edge after it fell,
    with the mode switches left on. Near the threshold the comparator decides either way, so the

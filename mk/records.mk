@@ -28,19 +28,18 @@ crossings-blocks: all
 crossings-whole: all
 	signoff sim $(RECORDS_CONFIG) $(WHOLE_CROSSINGS) --corner tt,ss_cold -j $(JOBS) --out build/crossings/whole
 
-# convergence record: the whole-circuit benches at the default tolerances and at the product
-# decks' trtol of 7, every corner, compared figure by figure (doc/notes.rst)
+# convergence record: the whole-circuit benches at the tolerances that ngspice sets and at the
+# trial tolerances of bench/records/convergence.toml, every corner, compared figure by figure
+# (doc/notes.rst)
 CONVERGENCE_CONFIG := bench/records/convergence.toml
 CONVERGENCE_BENCHES := pump_pm pump_spm pump_sm r2_window
 CONVERGENCE_CORNERS := tt,ss_cold,ff_hot
-empty :=
-space := $(empty) $(empty)
-comma := ,
+CONVERGENCE_POSTS := pump_pm:whole,pump_spm:whole,pump_sm:whole,r2_window:window
 
 .PHONY: convergence
 
 convergence: all
-	-signoff sim $(CONVERGENCE_CONFIG) $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) -j $(JOBS) --out build/convergence/reference
-	-signoff sim $(CONFIG) $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) -j $(JOBS) --out build/convergence/product
-	$(PYTHON) bench/convergence.py build/convergence/reference build/convergence/product \
-	  --benches $(subst $(space),$(comma),$(CONVERGENCE_BENCHES)) --corners $(CONVERGENCE_CORNERS)
+	-signoff sim $(CONFIG) $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) -j $(JOBS) --out build/convergence/reference
+	-signoff sim $(CONVERGENCE_CONFIG) $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) -j $(JOBS) --out build/convergence/trial
+	$(PYTHON) bench/convergence.py build/convergence/reference build/convergence/trial \
+	  --benches $(CONVERGENCE_POSTS) --corners $(CONVERGENCE_CORNERS)

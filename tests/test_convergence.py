@@ -11,10 +11,21 @@ sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 import convergence  # noqa: E402
 
 
-def lay_out(tmp_path, name, log, bench="pump_pm", corner="tt"):
+def lay_out(tmp_path, name, log, ibat_scale=1.0, bench="pump_pm", corner="tt"):
+    """A signoff sim output folder with one run: its log, its deck's vdd and its waveforms, the
+    battery current scaled."""
     folder = tmp_path / name / "spec" / bench / corner
     folder.mkdir(parents=True)
     shutil.copy(os.path.join(CASES, log), folder / "run.log")
+    (folder / "run.sp").write_text("* run at tt\n.param vdd=1.8\nv1 a 0 1\n")
+    lines = open(os.path.join(CASES, "whole_spm.txt")).read().splitlines()
+    column = lines[0].split().index("i(vbatoc)")
+    rows = [lines[0]]
+    for line in lines[1:]:
+        values = line.split()
+        values[column] = repr(float(values[column]) * ibat_scale)
+        rows.append(" ".join(values))
+    (folder / "whole.txt").write_text("\n".join(rows) + "\n")
     return str(tmp_path / name)
 
 
@@ -73,10 +84,35 @@ def test_garbled_and_missing_logs_fail(tmp_path):
         convergence.read_figures(str(tmp_path / "absent.log"))
 
 
+def test_run_figures_add_the_post_measurement(tmp_path):
+    folder = os.path.join(lay_out(tmp_path, "run", "convergence_reference.log"), "spec", "pump_pm", "tt")
+    figures, seconds = convergence.run_figures(folder, "whole")
+    # the waveforms give 300 uA and codes 22, 9 and 15 in place of the log's own lines
+    assert figures["ibat_ua"] == pytest.approx(300, rel=0.01)
+    assert (figures["code_hi"], figures["code_lo"], figures["code_ld"]) == (22, 9, 15)
+    assert figures["start_excursion_v"] == 0.012
+    assert seconds == pytest.approx(1500.25)
+    with pytest.raises(convergence.RecordError):
+        convergence.run_figures(folder, "nokind")
+    os.remove(os.path.join(folder, "whole.txt"))
+    with pytest.raises(convergence.RecordError):
+        convergence.run_figures(folder, "whole")
+
+
+def test_supply_must_be_single(tmp_path):
+    (tmp_path / "run.sp").write_text("* run\n.param vdd=1.8\n.param vdd=1.71\n")
+    with pytest.raises(convergence.RecordError):
+        convergence.supply_of(str(tmp_path))
+    (tmp_path / "run.sp").write_text("* run\n.param vdd=1.71\n")
+    assert convergence.supply_of(str(tmp_path)) == 1.71
+
+
 def test_main_status(tmp_path, capsys):
     reference = lay_out(tmp_path, "reference", "convergence_reference.log")
-    candidate = lay_out(tmp_path, "candidate", "convergence_candidate.log")
-    assert convergence.main(["convergence.py", reference, candidate, "--benches", "pump_pm", "--corners", "tt"]) == 1
-    assert "ictl_ua 14.8 against 14.9" in capsys.readouterr().out
-    assert convergence.main(["convergence.py", reference, reference, "--benches", "pump_pm", "--corners", "tt"]) == 0
-    assert convergence.main(["convergence.py", reference, candidate, "--benches", "pump_pm", "--corners", "ss_cold"]) == 2
+    candidate = lay_out(tmp_path, "candidate", "convergence_candidate.log", ibat_scale=1.02)
+    benches = ["--benches", "pump_pm:whole"]
+    assert convergence.main(["convergence.py", reference, candidate, *benches, "--corners", "tt"]) == 1
+    out = capsys.readouterr().out
+    assert "ibat_ua" in out and "| 1500 | 300 |" in out
+    assert convergence.main(["convergence.py", reference, reference, *benches, "--corners", "tt"]) == 0
+    assert convergence.main(["convergence.py", reference, candidate, *benches, "--corners", "ss_cold"]) == 2
