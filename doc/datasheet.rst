@@ -7,8 +7,8 @@ parallel (gain 2), serial-parallel (gain 3) or serial (gain 5). The gain follows
 open-circuit-voltage sampling. Every 10 ms the pump stops for a 10 us window, the array settles to
 its open-circuit voltage Voc, a sample-and-hold takes k·Voc with k = 0.8, and two latched comparators
 compare it with 0.66 and 0.44 of the battery voltage. A third comparator stops the pump clock at the
-charge-stop threshold. At power-up the start-up logic (rcp_trim) trims the offset of each comparator
-and only then releases the pump clock.
+charge-stop threshold. At power-up the sequencing logic (rcp_logic) trims the offset of each
+comparator and only then releases the pump clock.
 
 The circuit follows the published design "Sunlight-variation-adaptive charge pump circuit with
 self-reconfiguration for small-scale solar energy harvesting" (IEICE Electronics Express),
@@ -75,15 +75,13 @@ Block diagram
    * - rcp_sense
      - res_xhigh_po
      - 20 kOhm pull-up from vbat to vbsns, so that an open sense input still stops the charge.
-   * - rcp_trim
-     - SystemVerilog
-     - Start-up successive-approximation offset search for the three comparators.
 
 Pins
 ----
 
-The pins are those of the subcircuit rcp_top (design/rcp_top.spice). The trim interface pins connect
-rcp_trim, which is logic outside the SPICE netlist, and carry no analog load beyond kit buffers.
+The IP is the subcircuit rcp_top (design/rcp_top.spice) with rcp_logic, which the benches
+co-simulate from its RTL or run as its routed netlist of kit cells. The logic interface pins of
+rcp_top connect rcp_logic through kit cells (bench/logic_io.inc).
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +114,7 @@ rcp_trim, which is logic outside the SPICE netlist, and carry no analog load bey
    * - clk
      - digital in
      - 5 MHz
-     - Pump and logic clock
+     - Pump and logic clock, into rcp_logic
    * - smp
      - digital in
      - 100 Hz
@@ -136,15 +134,31 @@ rcp_trim, which is logic outside the SPICE netlist, and carry no analog load bey
    * - rst_n
      - digital out
      -
-     - Power-on reset to rcp_trim
+     - Power-on reset to rcp_logic and the cells
    * - cmp_hi, cmp_lo, cmp_ld
      - digital out
      -
-     - Comparator decisions to rcp_trim (cmp_ld is full)
+     - Comparator decisions to rcp_logic (cmp_ld is full)
    * - trim_ready
      - digital in
      -
-     - ready from rcp_trim, buffered out as ready
+     - ready from rcp_logic, buffered out as ready
+   * - mode1_l, mode0_l
+     - digital in
+     -
+     - Mode registers of rcp_logic, buffered out as mode1 and mode0
+   * - clk_mode, clk_ld
+     - digital in
+     -
+     - Clocks of the mode comparators and of the charge-stop comparator
+   * - phase, park
+     - digital in
+     -
+     - Pump clock and park to the four cells
+   * - en_in0..3, en_ser0..3, en_out0..3
+     - digital in
+     -
+     - Switch enables of the mode table
    * - cal
      - digital in
      -
@@ -236,10 +250,10 @@ Operation
 Start-up and sampling sequence
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The battery is present before vdd. rcp_por holds rst_n low until vdd and the bias are up. rcp_trim
-then sets cal, shorts each comparator input to its reference side and runs five successive
-approximation steps of two clk cycles each. ready rises 13 clk cycles after rst_n, and mode strobes
-are ignored until then.
+The battery is present before vdd. rcp_por holds rst_n low until vdd and the bias are up. The trim
+in rcp_logic then sets cal, shorts each comparator input to its reference side and runs five successive
+approximation steps of two clk cycles each. ready rises 13 clk cycles after rst_n, mode strobes
+are ignored until then, and the trim's clock stops once ready is high.
 
 At each rise of smp the pump clock stops with both bottom plates of every cell parked low, decided
 is cleared and every switch turns off. The array settles towards Voc and A1 tracks vk onto the hold
@@ -261,10 +275,10 @@ charge stop.
      - until ready
      - cal high, five SAR steps for each comparator, ready rises
    * - window
-     - 5.5 to 15.5 us
+     - 5.55 to 15.55 us
      - smp high, pump stopped and parked, switches off, vsa settles to Voc
    * - decision
-     - 15.5 to 16.5 us
+     - 15.55 to 16.5 us
      - strobe, mode registers, decided, switches take the new mode
    * - pumping
      - to 46 us
@@ -340,9 +354,13 @@ The column "simulated on" says what produced each figure.
      - rows
    * - schematic, extracted rcp_cell
      - Every bench of signoff/isslightpump.toml that holds the doubler cell (pump_pm, pump_spm,
-       pump_sm, r2_window, dr1_novdd, cell_pm, r4_brownout). rcp_cell has its layout key in that
-       configuration, so these benches simulate the cell extracted with its capacitance and the rest
-       of the circuit as schematic, with junction areas and estimated wire loads.
+       pump_sm, pump_gates, r2_window, dr1_novdd, cell_pm, r4_brownout). rcp_cell has its layout and
+       extracted keys in that configuration, so these benches simulate the cell's own Magic
+       extraction with its capacitance and its parallel fingers merged, and the rest of the circuit
+       as schematic, with junction areas and estimated wire loads. The sequencing logic is its RTL
+       co-simulated under Icarus, except in pump_gates, which runs its routed netlist of kit cells
+       with the wire capacitance of the flow's extraction. Kit cells that a bench names come from
+       their extracted layout.
    * - schematic
      - Block benches that hold no doubler cell (charge_stop, offset, sh_loop, startup).
    * - extracted layout
@@ -352,7 +370,7 @@ The column "simulated on" says what produced each figure.
        pump forced to parallel mode at ratio 0.75 on transistors, and runs the real-number model
        (model/rcp_model.sv) on the extracted parameters.
    * - RTL in Icarus, OpenROAD flow
-     - The rows of rcp_trim's self-checking testbench, its reset test and its routed flow.
+     - The rows of rcp_logic's self-checking testbench, its reset test and its routed flow.
 
 Real-number model
 -----------------

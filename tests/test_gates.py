@@ -176,55 +176,28 @@ def test_empty_spef(tmp_path, capsys):
     failure(tmp_path, capsys, "not a SPEF file", spef=str(empty))
 
 
-def test_garbled_netlist(tmp_path, capsys):
-    verilog = variant(tmp_path, VERILOG, [("    .A(a));", "    .A(a);")])
-    failure(tmp_path, capsys, "gates_small.v:19: expected", verilog=verilog)
+# one edit of the netlist, and the message that it must give
+@pytest.mark.parametrize("edits, fragment", [
+    ([("    .A(a));", "    .A(a);")], "gates_small.v:19: expected"),
+    ([("sky130_fd_sc_hd__inv_1 _10_", "sky130_fd_sc_hd__nokit_1 _10_")], "is not in the kit library"),
+    ([("    .A(a));", "    .Z(a));")], "has no pin Z"),
+    ([(" wire alias_n;\n", "")], "alias_n is not declared"),
+])
+def test_broken_netlist(tmp_path, capsys, edits, fragment):
+    failure(tmp_path, capsys, fragment, verilog=variant(tmp_path, VERILOG, edits))
 
 
-def test_garbled_capacitor(tmp_path, capsys):
-    spef = variant(tmp_path, SPEF, [("2 *7:A 0.0005", "2 *7:A 0.0o05")])
-    failure(tmp_path, capsys, "malformed capacitor", spef=spef)
-
-
-def test_total_that_disagrees_with_its_capacitors(tmp_path, capsys):
-    spef = variant(tmp_path, SPEF, [("*D_NET *1 0.0012", "*D_NET *1 0.0024")])
-    failure(tmp_path, capsys, "add up to", spef=spef)
-
-
-def test_unknown_cell(tmp_path, capsys):
-    verilog = variant(tmp_path, VERILOG, [("sky130_fd_sc_hd__inv_1 _10_", "sky130_fd_sc_hd__nokit_1 _10_")])
-    failure(tmp_path, capsys, "is not in the kit library", verilog=verilog)
-
-
-def test_unknown_pin(tmp_path, capsys):
-    verilog = variant(tmp_path, VERILOG, [("    .A(a));", "    .Z(a));")])
-    failure(tmp_path, capsys, "has no pin Z", verilog=verilog)
-
-
-def test_undeclared_net(tmp_path, capsys):
-    verilog = variant(tmp_path, VERILOG, [(" wire alias_n;\n", "")])
-    failure(tmp_path, capsys, "alias_n is not declared", verilog=verilog)
-
-
-def test_spef_net_missing_from_netlist(tmp_path, capsys):
-    spef = variant(tmp_path, SPEF, [("*5 one", "*5 spare")])
-    failure(tmp_path, capsys, "net spare of the SPEF is not in the netlist", spef=spef)
-
-
-def test_netlist_pin_missing_from_spef(tmp_path, capsys):
-    spef = variant(tmp_path, SPEF, [("*I *9:D I *D sky130_fd_sc_hd__dfrtp_1\n", "")])
-    failure(tmp_path, capsys, "pin D of state[1]$_DFF_PN0_ on one is missing from the SPEF", spef=spef)
-
-
-def test_swapped_pins_in_spef(tmp_path, capsys):
-    spef = variant(tmp_path, SPEF, [("*I *11:A I", "*I *11:X I"), ("*I *11:B I", "*I *11:A I"),
-                                    ("*I *11:X I", "*I *11:B I")])
-    failure(tmp_path, capsys, "in the SPEF but on", spef=spef)
-
-
-def test_port_missing_from_spef(tmp_path, capsys):
-    spef = variant(tmp_path, SPEF, [("y_copy O\nq[0] O", "q[0] O")])
-    failure(tmp_path, capsys, "port y_copy is missing from the SPEF", spef=spef)
+# one edit of the SPEF, and the message that it must give
+@pytest.mark.parametrize("edits, fragment", [
+    ([("2 *7:A 0.0005", "2 *7:A 0.0o05")], "malformed capacitor"),
+    ([("*D_NET *1 0.0012", "*D_NET *1 0.0024")], "add up to"),
+    ([("*5 one", "*5 spare")], "net spare of the SPEF is not in the netlist"),
+    ([("*I *9:D I *D sky130_fd_sc_hd__dfrtp_1\n", "")], "pin D of state[1]$_DFF_PN0_ on one is missing from the SPEF"),
+    ([("*I *11:A I", "*I *11:X I"), ("*I *11:B I", "*I *11:A I"), ("*I *11:X I", "*I *11:B I")], "in the SPEF but on"),
+    ([("y_copy O\nq[0] O", "q[0] O")], "port y_copy is missing from the SPEF"),
+])
+def test_broken_spef(tmp_path, capsys, edits, fragment):
+    failure(tmp_path, capsys, fragment, spef=variant(tmp_path, SPEF, edits))
 
 
 def test_names_that_fold_together(tmp_path, capsys):
