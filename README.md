@@ -109,9 +109,13 @@ The tests, as CI runs them (the measurement scripts under pytest and the logic's
     make test
 
 `make BENCH CORNER=ss_cold` runs any bench at another corner, and `bash .ci/run` runs everything that CI runs.
-`make layout` draws the doubler cell into build/layout/, `make records` runs the design-review cases that
+`make layout` draws the doubler cell into build/layout/ and writes its own extraction with the parallel
+fingers merged, `make gates` runs the logic's OpenROAD flow and converts its routed netlist and SPEF into
+build/gates/ for pump_gates, `make records` runs the design-review cases that
 are too long for CI (two windows with a mode change, a window at Voc 4.0 V after pumping into 2.75 V, two
-windows at low Isc), `make charge-stop-runs` runs the whole circuit with the battery at and above the
+windows at low Isc, the four cells forced to serial mode), `make convergence` runs the whole-circuit
+benches at every corner at the tolerances that ngspice sets and at trial tolerances and compares every
+figure, `make charge-stop-runs` runs the whole circuit with the battery at and above the
 charge stop, `make model-records` runs the real-number model over the array, light and battery
 ranges on parameters fitted at tt, `make datasheet` makes the datasheet's table and plots from a finished
 signoff run, and `make crossings` runs the block benches at the crossings of the ranges and the
