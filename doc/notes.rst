@@ -189,6 +189,13 @@ Co-simulated outputs beyond 32 bits
    d_cosim adds its own delay of 1 ns to each output change, so an output follows its clk edge by
    about 2.7 ns through the bridges.
 
+Time reversal in the co-simulation at ss_cold
+   At ss_cold every whole-circuit run printed "time reversal ... in Icarus Shim VPI" near 0.75 us,
+   where ngspice rejected a step of about 0.35 ns after the logic had advanced to its end; the
+   figures were those of the other corners' runs, but signoff voids a run that prints an error.
+   The interface reports a step back longer than one tick of the logic's time precision, which was
+   1 ps. The co-simulated modules now use a precision of 1 ns, well inside the 200 ns clock period.
+
 Stale charge-stop decision after the trim
    The charge-stop comparator holds its last calibration decision until its next strobe, up to 16
    clk later, and the stop latch reads it as soon as ready is high. In the logic bench stop was set

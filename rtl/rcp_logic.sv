@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/1ns
 
 // Under synthesis the cells on clock paths are taken from the kit, so that the mapper can neither
 // restructure them nor move a gating latch. In simulation the models below stand in for them.

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/1ns
 
 // d_cosim maps its port lists onto these vectors most significant bit first, and the vectors one
 // after the other. ivlng carries at most 32 bits a port, so the outputs take two vectors, which
