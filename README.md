@@ -34,11 +34,15 @@ self-reconfiguration for small-scale solar energy harvesting" (IEICE Electronics
 
 ## Results
 
-Figures from `signoff run signoff/isslightpump.toml` in the clean-clone `.ci/run` of commit eb5f61e, at tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
--40 C) and ff_hot (ff, 1.89 V, 85 C). The doubler cells are the drawn rcp_cell, extracted with its
-capacitance (extracted); the rest of the circuit is schematic. Mismatch rows are 20 samples with
-fixed seeds at tt. The model rows compare the real-number model (model/rcp_model.sv), on parameters
-fitted to the drawn cell at the same corner, with the four extracted cells pumping in parallel mode.
+Figures from `signoff run signoff/isslightpump.toml` in the clean-clone `.ci/run` of commit f2b0646, at
+tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 85 C). The doubler cells are the
+drawn rcp_cell in the project's own Magic extraction with its fingers merged (extracted); the rest of
+the circuit is schematic, with the sequencing logic co-simulated from its RTL, except in pump_gates,
+which runs its routed netlist of kit cells. In that run the whole-circuit benches at ss_cold printed
+a co-simulation time-reversal message, which voided them as signoff runs; their figures below are
+read from the same runs' waveforms with bench/measure.py, and the precision of the co-simulated
+logic was then raised to 1 ns to remove the message (doc/notes.rst). Mismatch rows are 20 samples
+with fixed seeds at tt.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
@@ -46,56 +50,48 @@ fitted to the drawn cell at the same corner, with the four extracted cells pumpi
 | battery current at ratio 0.56, Isc 0.5 mA | 133.3 uA | 132.6 uA | 131.6 uA | at least 100 uA | pump_spm |
 | battery current at ratio 0.32, Isc 0.25 mA | 39.0 uA | 38.8 uA | 38.0 uA | at least 30 uA | pump_sm |
 | mode chosen at ratios 0.75, 0.56, 0.32 (gain) | 2, 3, 5 | 2, 3, 5 | 2, 3, 5 | 2, 3, 5 | pump_pm, pump_spm, pump_sm |
-| controller current | 14.8 uA | 12.1 uA | 20.0 uA | at most 20 uA at tt | pump_pm |
+| controller current, logic on transistors | 18.5 uA | | | at most 20 uA at tt | pump_gates |
+| battery current and trim codes, logic on transistors | 417.2 uA, 15 15 15 | | | within 1% of pump_pm, same codes | pump_gates |
 | pump efficiency at ratio 0.75 | 75.7% | 77.4% | 73.9% | | pump_pm |
-| array voltage while pumping at ratio 0.75 | 2.32 V | 2.29 V | 2.35 V | | pump_pm |
 | edges of decided and of each mode register, every pump run | 1 | 1 | 1 | at most 1 | pump_* |
-| edges of decided and the mode registers before the first window closes | 0 | 0 | 0 | none | pump_* |
-| current into the IP in the window, largest 50 ns average (pm, spm, sm) | 0.01, 0.03, 0.03 uA | 0.002, 0.014, 0.014 uA | 0.02, 0.09, 0.08 uA | at most 10 uA | pump_* |
+| current into the IP in the window, largest 50 ns average (pm, spm, sm) | 0.01, 0.03, 0.03 uA | 0.002, 0.013, 0.013 uA | 0.02, 0.09, 0.08 uA | at most 10 uA | pump_* |
 | largest top-plate excursion above vout, four cells (spm, sm) | 0.08, 0.21 V | 0.10, 0.37 V | 0.09, 0.10 V | at most 0.4 V | pump_spm, pump_sm |
-| charge-stop threshold | 4.229 V | 4.235 V | 4.214 V | 4.15 to 4.25 V | charge_stop |
-| charge-stop threshold, 20 mismatch samples | 4.204 to 4.235 V | | | 4.15 to 4.25 V | charge_stop |
-| largest comparator offset after trim, 20 samples | 2.79 mV | | | at most 10 mV | offset |
-| sample buffer phase margin (A1, A2) | 74.2, 83.8 deg | 75.2, 84.5 deg | 72.4, 82.7 deg | at least 60 deg | sh_loop |
+| charge-stop threshold | 4.230 V | 4.235 V | 4.230 V | 4.15 to 4.25 V | charge_stop |
+| charge-stop threshold with vbsns open on the internal pull-up | 4.235 V | 4.236 V | 4.235 V | 4.15 to 4.25 V | r9_open_sense |
 | bias settled and reset released after the supply ramp | 2.6 us | 3.1 us | 2.1 us | at most 10 us | startup |
-| Voc 4.0 V, Isc 1 mA, battery 2.75 V: gain, switch-well forward bias | 2, 0.00 V | 2, 0.00 V | 2, 0.00 V | 2, at most 0.3 V | r2_window |
-| battery current with vdd absent, largest | 0.04 uA | 0.01 uA | 0.34 uA | at most 1 uA | dr1_novdd |
-| lowest top plate or vin after a 10 us loss of vdd, one cell | -0.24 V | -0.17 V | -0.27 V | at least -0.3 V | r4_brownout |
-| charge-stop threshold with vbsns open on the internal pull-up | 4.235 V | 4.236 V | 4.215 V | 4.15 to 4.25 V | r9_open_sense |
-| model against transistors, battery current at ratio 0.75 | 0.07% | 0.02% | 0.10% | at most 15% | model |
+| battery current with vdd absent, largest | 0.03 uA | 0.01 uA | 0.73 uA | at most 1 uA | dr1_novdd |
+| lowest top plate or vin after a 10 us loss of vdd, one cell | -0.21 V | -0.17 V | -0.27 V | at least -0.3 V | r4_brownout |
+| model against transistors, battery current at ratio 0.75 | 0.05% | 0.14% | 0.003% | at most 15% | model |
 | efficiency at ratio 0.75 (model) | 76.5% | 78.2% | 74.6% | at least 50% (stretch) | model |
-| output resistance of one drawn cell, fitted | 4.09 kOhm | 3.71 kOhm | 4.51 kOhm | at most 7.5 kOhm | model |
-| one drawn cell at vsa 2.36 V into 4.2 V | 96.8 uA | 113.4 uA | 81.0 uA | at least 75 uA | cell_pm |
-| charge drawn back from the battery pin per period, one cell | 1.62 pC | 0.84 pC | 1.76 pC | at most 1 pC | cell_pm |
+| output resistance of one drawn cell, fitted | 4.08 kOhm | 3.71 kOhm | 4.51 kOhm | at most 7.5 kOhm | model |
+| charge drawn back from the battery pin per period, one cell | 1.43 pC | 0.88 pC | 1.55 pC | at most 1 pC (pending) | cell_pm |
 | top-plate excursion above vout and below vin, one cell | 0.11, 0.09 V | 0.12, 0.09 V | 0.11, 0.09 V | at most 0.4 V | cell_pm |
 
-The drawn cell passes DRC (the kit's KLayout deck and Magic) and LVS in `signoff run
-signoff/rcp_cell.toml`, and covers 68,300 um2 with its 24 flying-capacitor units of 30 um. The trim
-logic passes its self-checking testbench and its reset test, and its OpenROAD flow routes with no
-violation and positive slack at the slow and fast corners after a 5% derate at a 200 ns clock.
+The drawn cell passes DRC and LVS in `signoff run signoff/rcp_cell.toml` (SIGNOFF PASS), and covers
+68,300 um2. The logic passes its self-checking testbench (7,198 checks, no failure) and its reset
+test, and its OpenROAD flow routes 196 cells with no violation and positive slack at the slow and
+fast corners after a 5% derate at a 200 ns clock.
 
 ![rcp_cell layout](doc/rcp_cell_layout.png)
 
-CPU time of one run, one thread, from the CI run that made the table:
+Elapsed time of one run, one thread each, from the CI run that made the table, with ten runs at a
+time on the 8 cores:
 
-| bench | CPU each | runs in CI |
+| bench | time each | runs in CI |
 |---|---|---|
-| pump_pm, pump_spm, pump_sm | 30 to 49 min | 9 |
-| r2_window | about 8 min | 3 |
-| charge_stop, r9_open_sense | about 1 min | 23 and 3, and 3 under the planted divider fault |
+| pump_pm, pump_spm, pump_sm | 39 to 47 min | 9 |
+| pump_gates | 76 min | 1 |
+| r2_window | 6 to 7 min | 3 |
+| charge_stop, r9_open_sense | 1.5 to 4 min | 23 and 3, and 3 under the planted divider fault |
+| offset | 3.5 to 4 min | 20 |
 | model (cell fit, four-cell pump, model) | about 1 min | 3, and 3 under the planted capacitor fault |
-| offset | about 1 min | 20 |
-| cell_pm, r4_brownout | about 25 s | 3 each, and 3 of cell_pm on the drawn cell alone |
-| startup, dr1_novdd, sh_loop | 2 to 15 s | 3 each |
-| trim logic testbenches, OpenROAD flow | under 1 s, about 90 s | 1 each |
+| cell_pm, r4_brownout | about 1 min | 3 each, and 3 of cell_pm on the drawn cell alone |
+| startup, dr1_novdd, sh_loop | 1 to 30 s | 3 each |
+| logic testbenches, OpenROAD flow | under 1 s, about 3 min | 1 each, and the flow once more in make all |
 
-The whole-circuit runs were timed in CI with eight of them sharing the 8 cores (ngspice's elapsed
-time of each run); an idle core runs one faster. The clean-clone `.ci/run` of commit eb5f61e took 74
-minutes of wall time and 410 CPU-minutes on 8 cores, the signoff run of the charger 72 minutes of it,
-against the 150 CPU-minutes and 30 minutes that the project aims at (signoff/pending). Two recorded
-whole-circuit runs shared the machine with it for its first 30 minutes. The run of c9bfc4e, whose
-whole-circuit decks used chgtol 1e-13, took 43 minutes and 250 CPU-minutes; that setting was dropped
-(doc/notes.rst).
+That `.ci/run` took 82 minutes of wall time and 531 CPU-minutes, against the 150 CPU-minutes and
+30 minutes that the project aims at (signoff/pending). The short benches took two to three times
+longer than before, since their kit cells now come extracted.
 
 ## Use
 
