@@ -11,7 +11,7 @@ import gates
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 VERILOG = os.path.join(CASES, "gates_small.v")
-SPEF = os.path.join(CASES, "gates_small.spef")
+SPEF = os.path.join(CASES, "gates_small_spef.txt")
 WIRE_FF = {"a": 1.2, "clk": 4.2, "one": 0.7, "q0": 0.9, "q1": 2.4, "rst_n": 3.0,
            "u_core_n_0_": 1.6, "y": 2.5}
 
