@@ -148,13 +148,13 @@ lappend rows pairs {
     {xmp1    ph 5 0.5 12 t1   t2    vout  vout}
 } {t1 vout t2 vin hold vh}
 
-# vertical spines {net side}, from the core outwards; every port has one. Nets that swing in
-# antiphase (y1 and y2, z1 and z2, la and lab) stay apart, in the spines and in the tracks.
+# vertical spines {net side}, from the core outwards; every port but vout has one. Nets that swing
+# in antiphase (y1 and y2, z1 and z2, la and lab) stay apart, in the spines and in the tracks.
 set spines {
     gin l  einb l  ein l  rel l  relq l  hold l  eoutn l  en_out l  esern l  en_ser l  einn l
     en_in l  rstb l  rst_n l  phb l  pkb l  phase l  park l  vin l  vdd l  vss l  b1 l
     la r  y1 r  z1 r  eser r  eserb r  gser r  pa r  lab r  y2 r  z2 r  eout r  eoutb r  gout r
-    pab r  vh r  vsa r  vbat r  vprev r  vout r  b2 r
+    pab r  vh r  vsa r  vbat r  vprev r  b2 r
 }
 set ports {vsa vprev vbat vout phase park en_in en_ser en_out rst_n vdd vss}
 
@@ -429,6 +429,43 @@ foreach {row devices tracks} $rows {
     }
 }
 
+# vout straight up from the output switch to the PMOS pair
+# The risers keep 1.4 um from every gate stub of the two rows, which are on metal 3 as well.
+set blocked {}
+foreach key [array names stubs] {
+    if {[lindex [split $key ,] 0] ni {pairs pswitch}} { continue }
+    foreach st $stubs($key) {
+        if {[lindex $st 0] eq "m3"} { lappend blocked [lindex $st 1] }
+    }
+}
+set lo -1e9
+set hi 1e9
+foreach row {pairs pswitch} {
+    set xs [lmap st $stubs($row,vout) {lindex $st 1}]
+    set lo [expr {max($lo, [tcl::mathfunc::min {*}$xs])}]
+    set hi [expr {min($hi, [tcl::mathfunc::max {*}$xs])}]
+}
+set risers 1
+set yr0 [track pswitch vout]
+set yr1 [track pairs vout]
+for {set i 0} {$i < $risers} {incr i} {
+    set x0 [expr {$lo + ($i + 0.5) * ($hi - $lo) / $risers}]
+    set x {}
+    for {set d 0} {$d < 50} {incr d} {
+        foreach cand [list [expr {$x0 + 0.1 * $d}] [expr {$x0 - 0.1 * $d}]] {
+            if {$x eq {} && [llength [lmap b $blocked {expr {abs($cand - $b) < 1.4 ? 1 : [continue]}}]] == 0} {
+                set x $cand
+            }
+        }
+    }
+    if {$x eq {}} { error "no room for vout riser $i near $x0" }
+    rect m3 [expr {$x - 0.75}] [expr {$yr0 - 0.5}] [expr {$x + 0.75}] [expr {$yr1 + 0.5}]
+    foreach dx {-0.35 0.35} {
+        via2 [expr {$x + $dx}] $yr0
+        via2 [expr {$x + $dx}] $yr1
+    }
+}
+
 # flying capacitors
 # Unit (r, c), r = 0..3 from the bottom, belongs to c1 where r + c is even.
 # Top plates: in a checkerboard the units of one capacitor touch at their corners. At each
@@ -437,9 +474,10 @@ foreach {row devices tracks} $rows {
 # only, and no wire runs along a plate of the other capacitor. One unit of the lowest row takes
 # each top plate down to its strap.
 # Bottom plates: the gaps between columns carry one metal-3 bus each, b1 in gaps 0, 2, 4, 6
-# and b2 in gaps 1, 3, 5 (gap c lies left of column c), and each unit reaches the bus of its net
-# on its left or right. The b1 buses meet above the array and come down the leftmost gap, the b2
-# buses meet below it.
+# and b2 in gaps 1, 3, 5 (gap c lies left of column c). In every gap the units of the bus's own
+# net lie on the right in even rows and on the left in odd ones, so the bus runs along their
+# edges and crosses the gap in each row gap; it keeps 3 um from the units of the other net. The
+# b1 buses meet above the array and come down the leftmost gap, the b2 buses meet below it.
 set ys [expr {$y + 1.0}]
 set yb [expr {$y + 3.5}]
 set rowgap 4.0
@@ -466,14 +504,6 @@ for {set r 0} {$r < 4} {incr r} {
         lassign [unitxy $r $c] xc yc
         getcell $mim child 0 0 parent [u $xc] [u $yc]
         select clear
-        set c1 [expr {($r + $c) % 2 == 0}]
-        # bottom plate: to the bus on the left (gap c) or on the right (gap c + 1)
-        set k [expr {($c % 2 == 0) == $c1 ? $c : $c + 1}]
-        if {$k == $c} {
-            rect m3 [expr {[gapx $k] + 0.5}] [expr {$yc - 1.5}] [expr {$xc - $hx3 + 0.2}] [expr {$yc + 1.5}]
-        } else {
-            rect m3 [expr {$xc + $hx3 - 0.2}] [expr {$yc - 1.5}] [expr {[gapx $k] - 0.5}] [expr {$yc + 1.5}]
-        }
     }
 }
 # corner bridges; al, ar and av are the distances from a gap's centre to the top plates on its
@@ -527,21 +557,44 @@ lassign $span(t2) b0 b1 bs2 bb2
 if {($as1 > $b0 - 2.0 && $as1 < $b1 + 2.0) || ($bb2 > $a0 - 2.0 && $bb2 < $a1 + 2.0)} {
     error "the top-plate straps cross: t1 $span(t1), t2 $span(t2)"
 }
-# bottom-plate buses in the gaps between columns
+# bottom-plate buses along the units of their own net
 set ytopm3 [expr {$arry1 - $rowgap}]
 set yb1top [expr {$ytopm3 + 2.0 + 0.75}]
+set busw 1.0
+proc busx {k r} {
+    global colgap busw
+    set edge [expr {$colgap / 2.0}]
+    if {$r % 2 == 0} {
+        return [list [expr {[gapx $k] + $edge - $busw}] [expr {[gapx $k] + $edge + 0.2}]]
+    }
+    return [list [expr {[gapx $k] - $edge - 0.2}] [expr {[gapx $k] - $edge + $busw}]]
+}
 for {set k 0} {$k <= 6} {incr k} {
-    set x [expr {[gapx $k]}]
-    if {$k % 2 == 0} {
-        set y0 [expr {$k == 0 ? $yb - 0.75 : $arry0}]
-        rect m3 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] [expr {$yb1top + 0.75}]
-    } else {
-        rect m3 [expr {$x - 0.5}] [expr {$yb - 0.75}] [expr {$x + 0.5}] $ytopm3
+    for {set r 0} {$r < 4} {incr r} {
+        lassign [busx $k $r] x0 x1
+        if {$r > 0} {
+            set y0 [expr {[gapy $r] - 0.5}]
+        } elseif {$k % 2 == 1 || $k == 0} {
+            set y0 [expr {$yb - 0.75}]
+        } else {
+            set y0 $arry0
+        }
+        if {$r < 3} {
+            set y1 [expr {[gapy [expr {$r + 1}]] + 0.5}]
+            rect m3 [lindex [busx $k 1] 0] [expr {$y1 - 1.0}] [lindex [busx $k 0] 1] $y1
+        } elseif {$k % 2 == 0} {
+            set y1 [expr {$yb1top + 0.75}]
+        } else {
+            set y1 $ytopm3
+        }
+        rect m3 $x0 $y0 $x1 $y1
     }
 }
-rect m3 [expr {[gapx 0] - 0.5}] [expr {$yb1top - 0.75}] [expr {[gapx 6] + 0.5}] [expr {$yb1top + 0.75}]
-rect m3 [expr {min($sx(b1), [gapx 0]) - 0.75}] [expr {$yb - 0.75}] [expr {max($sx(b1), [gapx 0]) + 0.75}] [expr {$yb + 0.75}]
-rect m3 [expr {[gapx 1] - 0.5}] [expr {$yb - 0.75}] [expr {max($sx(b2), [gapx 1]) + 0.75}] [expr {$yb + 0.75}]
+rect m3 [lindex [busx 0 3] 0] [expr {$yb1top - 0.75}] [lindex [busx 6 3] 1] [expr {$yb1top + 0.75}]
+lassign [busx 0 0] x0 x1
+rect m3 [expr {min($sx(b1) - 0.75, $x0)}] [expr {$yb - 0.75}] [expr {max($sx(b1) + 0.75, $x1)}] [expr {$yb + 0.75}]
+lassign [busx 1 0] x0 x1
+rect m3 $x0 [expr {$yb - 0.75}] [expr {max($sx(b2) + 0.75, $x1)}] [expr {$yb + 0.75}]
 
 # spines, each from its lowest to its highest connection
 foreach {net side} $spines {
@@ -552,8 +605,17 @@ foreach {net side} $spines {
     rect m3 [expr {$sx($net) - $h}] [expr {$y0 - 0.4}] [expr {$sx($net) + $h}] [expr {$y1 + 0.4}]
 }
 
-# port labels on the spines
+# port labels on the spines, and vout on its track under the PMOS pair
 foreach net $ports {
+    if {![info exists sx($net)]} {
+        set xs [lmap st $stubs(pairs,$net) {lindex $st 1}]
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set yt [track pairs $net]
+        box values [u $x0] [u [expr {$yt - 0.4}]] [u [expr {$x0 + 1.0}]] [u [expr {$yt + 0.4}]]
+        label $net c m2
+        port make
+        continue
+    }
     set y0 [tcl::mathfunc::min {*}$spany($net)]
     set h [expr {$sw($net) / 2.0}]
     box values [u [expr {$sx($net) - $h}]] [u [expr {$y0 - 0.4}]] [u [expr {$sx($net) + $h}]] [u [expr {$y0 + 0.4}]]
