@@ -126,7 +126,7 @@ lappend rows pswitch {
     {gap 3}
     {xmdvin  nh 0.42 4 1 vin  hold  vss   vss}
     {xmdvout nh 0.42 4 1 vout hold  vss   vss}
-} {vin vsa win gin vprev wser gser vbat gout vout hold vss}
+} {vout vbat gout vin vsa win gin vprev wser gser hold vss}
 
 # the NMOS pair (ABBA) in its deep n-well with the top-plate discharge devices, and the PMOS pair
 # (ABBA), right under the capacitors; {strap net} leaves room for a top plate's way down
