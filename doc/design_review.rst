@@ -32,8 +32,8 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
      - Both plates of a cell are driven from one phase through a cross-coupled inverter pair, with
        no dead time inside the cell.
      - bench/cell_pm.sp prints the charge drawn back from the battery pin per period, which an
-       extracted netlist allows: 1.62, 0.84 and 1.76 pC at tt, ss_cold and ff_hot on the drawn cell,
-       about 8% of the 20 pC moved per period, against the 10 to 20 pC that a 5 ns gap would return
+       extracted netlist allows: 1.39, 0.93 and 1.53 pC at tt, ss_cold and ff_hot on the drawn cell,
+       about 7% of the 20 pC moved per period, against the 10 to 20 pC that a 5 ns gap would return
        (row dr2_pin_charge, limit 1 pC, pending). The same figure is 0.66 pC on the schematic.
    * - DR3
      - serious

@@ -435,10 +435,40 @@ Bottom-plate buses stacked in one gap
    b1 and b2 ran side by side in every column gap, 165 fF apart, which cost 2.2 uA at ff_hot. Each
    gap now carries one net, alternating (44 fF).
 
+Bottom-plate buses along their own units
+   With one bus in the middle of every column gap, each bus ran 1.5 um from the units of the other
+   net for most of its length (b1 to b2 45.6 fF). A bus now lies against the units of its own net,
+   on the right in even rows and on the left in odd ones, and crosses its gap in each row gap, so
+   it keeps 3 um from the other plate (31.6 fF). vout no longer has a spine. One metal-3 riser
+   joins the PMOS pair's track to that of the output switch, whose vout track now lies next to the
+   devices, and the port is labelled on the pair's track (vout 186 fF before, 149 fF now).
+
 Antiphase drive nets side by side
    y1 and y2, z1 and z2, la and lab ran on neighbouring tracks with about 30 fF between each pair,
    worth about 2 uA at ff_hot. They are separated, and the NMOS and PMOS drive rows are neighbours
    (1 to 3 fF).
+
+Pin charge of the drawn cell
+   cell_pm at tt read 1.43 pC on the merged extraction against 0.66 pC on the schematic. Between
+   the plate edges the battery-pin current alternates in sign from one time step to the next by
+   about 15 uA, the point-to-point ringing of the trapezoidal rule, and the bench integrates only
+   its positive half. With Gear integration the same decks read 0.96 pC extracted and 0.51 pC on
+   the schematic, so the ringing is about 0.47 and 0.15 pC of the two figures. Any capacitor of the
+   cell can move that part: removing all capacitance on t1, t2, b1, b2 and vout left the figure at
+   1.44 pC.
+
+   The charge that does return flows while the plates cross, about 1 ns at tt on the extracted
+   cell against 0.4 ns on the schematic, as vout dips by about 30 mV. Whatever slows the crossing
+   adds to it, and capacitance between nets that swing in antiphase costs most. Under Gear,
+   removing t1 to t2 (43 fF) saved 0.05 pC, b1 to b2 (46 fF) 0.04 pC, and the 470 fF from both
+   bottom plates to substrate 0.08 pC. With nothing on the five nets but what the MIM units carry
+   themselves the figure is 0.80 pC, and without the units' own parasitics too it is 0.64 pC. The
+   wiring of the plates and vout is therefore worth about 0.16 pC and the units as much, and the
+   remaining 0.12 pC to the schematic lies in the driver nets and the drawn junctions. A single
+   30 um unit extracts 18.2 fF from its bottom plate to substrate and 79 fF from its top plate to
+   its bottom plate outside the MIM device. None of the track orders tried in the pair row lowered
+   t1 to t2 by more than 1 fF, and 5 um gaps in the array lowered it by 0.6 fF. With the buses
+   above, the Gear figure is 0.94 pC and cell_pm reads 1.39 pC.
 
 DRC of the first layout
    Metal-5 spacing of 1.5 um against 1.6 um, metal 5 enclosing via4 by less than 0.31 um at the bus

@@ -430,7 +430,7 @@ foreach {row devices tracks} $rows {
 }
 
 # vout straight up from the output switch to the PMOS pair
-# The risers keep 1.4 um from every gate stub of the two rows, which are on metal 3 as well.
+# The riser keeps 1.4 um from every gate stub of the two rows, which are on metal 3 as well.
 set blocked {}
 foreach key [array names stubs] {
     if {[lindex [split $key ,] 0] ni {pairs pswitch}} { continue }
@@ -445,25 +445,21 @@ foreach row {pairs pswitch} {
     set lo [expr {max($lo, [tcl::mathfunc::min {*}$xs])}]
     set hi [expr {min($hi, [tcl::mathfunc::max {*}$xs])}]
 }
-set risers 1
+set mid [expr {($lo + $hi) / 2.0}]
+set xv {}
+for {set d 0} {$xv eq {} && $d < 100} {incr d} {
+    foreach x [list [expr {$mid + 0.1 * $d}] [expr {$mid - 0.1 * $d}]] {
+        set near [lmap b $blocked {expr {abs($x - $b) < 1.4 ? $b : [continue]}}]
+        if {$xv eq {} && ![llength $near]} { set xv $x }
+    }
+}
+if {$xv eq {}} { error "no room for the vout riser near $mid" }
 set yr0 [track pswitch vout]
 set yr1 [track pairs vout]
-for {set i 0} {$i < $risers} {incr i} {
-    set x0 [expr {$lo + ($i + 0.5) * ($hi - $lo) / $risers}]
-    set x {}
-    for {set d 0} {$d < 50} {incr d} {
-        foreach cand [list [expr {$x0 + 0.1 * $d}] [expr {$x0 - 0.1 * $d}]] {
-            if {$x eq {} && [llength [lmap b $blocked {expr {abs($cand - $b) < 1.4 ? 1 : [continue]}}]] == 0} {
-                set x $cand
-            }
-        }
-    }
-    if {$x eq {}} { error "no room for vout riser $i near $x0" }
-    rect m3 [expr {$x - 0.75}] [expr {$yr0 - 0.5}] [expr {$x + 0.75}] [expr {$yr1 + 0.5}]
-    foreach dx {-0.35 0.35} {
-        via2 [expr {$x + $dx}] $yr0
-        via2 [expr {$x + $dx}] $yr1
-    }
+rect m3 [expr {$xv - 0.75}] [expr {$yr0 - 0.5}] [expr {$xv + 0.75}] [expr {$yr1 + 0.5}]
+foreach dx {-0.35 0.35} {
+    via2 [expr {$xv + $dx}] $yr0
+    via2 [expr {$xv + $dx}] $yr1
 }
 
 # flying capacitors
