@@ -457,18 +457,19 @@ Pin charge of the drawn cell
    cell can move that part: removing all capacitance on t1, t2, b1, b2 and vout left the figure at
    1.44 pC.
 
-   The charge that does return flows while the plates cross, about 1 ns at tt on the extracted
-   cell against 0.4 ns on the schematic, as vout dips by about 30 mV. Whatever slows the crossing
-   adds to it, and capacitance between nets that swing in antiphase costs most. Under Gear,
-   removing t1 to t2 (43 fF) saved 0.05 pC, b1 to b2 (46 fF) 0.04 pC, and the 470 fF from both
-   bottom plates to substrate 0.08 pC. With nothing on the five nets but what the MIM units carry
-   themselves the figure is 0.80 pC, and without the units' own parasitics too it is 0.64 pC. The
-   wiring of the plates and vout is therefore worth about 0.16 pC and the units as much, and the
-   remaining 0.12 pC to the schematic lies in the driver nets and the drawn junctions. A single
-   30 um unit extracts 18.2 fF from its bottom plate to substrate and 79 fF from its top plate to
-   its bottom plate outside the MIM device. None of the track orders tried in the pair row lowered
-   t1 to t2 by more than 1 fF, and 5 um gaps in the array lowered it by 0.6 fF. With the buses
-   above, the Gear figure is 0.94 pC and cell_pm reads 1.39 pC.
+   The charge that does return flows while the plates cross, about 1 ns at tt on the extracted cell
+   against 0.4 ns on the schematic, as vout dips by about 30 mV. Whatever slows the crossing adds
+   to it, and capacitance between nets that swing in antiphase costs most. Under Gear, removing t1
+   to t2 (43 fF) saved 0.05 pC, b1 to b2 (46 fF) 0.04 pC, and the 470 fF from both bottom plates to
+   substrate 0.08 pC. With nothing on the five nets but what the MIM units carry themselves the
+   figure is 0.80 pC, and without the units' own parasitics too it is 0.64 pC. The wiring of the
+   plates and vout is therefore worth about 0.16 pC and the units as much, and the remaining 0.12
+   pC to the schematic lies mostly in the capacitance of the other nets, since without any
+   extracted capacitor the figure is 0.55 pC. A single 30 um unit extracts 18.2 fF from its bottom
+   plate to substrate and 79 fF from its top plate to its bottom plate outside the MIM device. None
+   of the track orders tried in the pair row lowered t1 to t2 by more than 1 fF, and 5 um gaps in
+   the array lowered it by 0.6 fF. With the buses above, the Gear figure is 0.94 pC and cell_pm
+   reads 1.39 pC.
 
 DRC of the first layout
    Metal-5 spacing of 1.5 um against 1.6 um, metal 5 enclosing via4 by less than 0.31 um at the bus
