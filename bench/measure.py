@@ -309,6 +309,13 @@ def switch_junctions(worst):
     return max(value for kind, (value, _) in worst.items() if kind in ("s_in", "s_ser", "s_out", "dnw"))
 
 
+def all_junctions(worst):
+    """Largest forward bias of any junction kind that forward_bias reads."""
+    if not worst:
+        raise MeasureError("no junctions")
+    return max(value for value, _ in worst.values())
+
+
 def trim_windows(table, supply):
     """Windows that end inside the trim or span the rise of ready: nothing may latch before ready."""
     time = column(table, "time")
@@ -359,6 +366,7 @@ def two_windows(table, supply):
         for kind, (value, cell) in worst.items():
             figures[f"fb_{kind}_{label}_v"] = value
         figures[f"fb_max_{label}_v"] = switch_junctions(worst)
+        figures[f"fb_all_{label}_v"] = all_junctions(worst)
     return figures
 
 
@@ -380,6 +388,29 @@ def one_window(table, supply):
     for kind, (value, _) in worst.items():
         figures[f"fb_{kind}_v"] = value
     figures["fb_max_v"] = switch_junctions(worst)
+    figures["fb_all_v"] = all_junctions(worst)
+    return figures
+
+
+# bench/r4_whole.sp: vdd lost from 25.03 to 35.03 us while pumping, back in 1 us
+BROWNOUT = (25e-6, 44e-6)
+
+
+def brownout(table, supply):
+    """Lowest top plate or vin of the four cells from the loss of vdd to the end of the run, and
+    the largest forward bias of every junction kind over the same span."""
+    start, stop = BROWNOUT
+    time = column(table, "time")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    lowest = min(float(column(table, f"v(xtop.xpump.xcell{index}.{name})")[inside].min())
+                 for index in range(4) for name in ("t1", "t2", "vin"))
+    worst = forward_bias(table, start, stop)
+    figures = {"low_v": lowest}
+    for kind, (value, _) in worst.items():
+        figures[f"fb_{kind}_v"] = value
+    figures["fb_all_v"] = all_junctions(worst)
     return figures
 
 
@@ -389,6 +420,7 @@ KINDS = {
     "trimwin": ("trimwin.txt", trim_windows),
     "twowin": ("twowin.txt", two_windows),
     "window": ("window.txt", one_window),
+    "brownout": ("brownout.txt", brownout),
 }
 
 

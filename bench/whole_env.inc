@@ -1,5 +1,7 @@
-* supply, 1 us ramp from 0 with the battery already on
-vvdd vdd_src 0 pwl(0 0 0.2u 0 1.2u {vdd})
+* supply, 1 us ramp from 0 with the battery already on; a deck that sets vdd_off and vdd_on after
+* this file drops it in 10 ns and brings it back in 1 us
+.param vdd_off=1 vdd_on=2
+vvdd vdd_src 0 pwl(0 0 0.2u 0 1.2u {vdd} {vdd_off} {vdd} {vdd_off+10n} 0 {vdd_on} 0 {vdd_on+1u} {vdd})
 rvdd vdd_src vdd 1
 
 * battery: open-circuit voltage behind 1 Ohm, 100 nF at the pin, Kelvin sense

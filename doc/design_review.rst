@@ -118,10 +118,8 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
      - The PMOS pair (120 um) is three times the NMOS pair (40 um), so that the top plate stays near vout during the transfer. The deep n-well is on vh, not on vin. Rows sr1_top_plate_over and sr1_top_plate_under hold both excursions below 0.4 V in steady pumping.
      - bench/cell_pm.sp prints the largest top-plate excursion above vout and below vin: 0.11 V
        above vout and 0.09 V below vin at tt in steady pumping on the extracted cell, at most 0.12 V
-       over the corners. At the first edge of a burst with vsa at Voc 3.94 V the excursion above
-       vout reaches 1.04 V (one-cell run on the schematic), and at park in a window the NMOS pair's
-       drains fall 0.38 V below vin (r2_window, tt), so the case stays open. The kit's bipolars are
-       not added to the cell yet (pending).
+       over the corners. The first edges of a burst and the park in a window are cases J1 and J4
+       below.
    * - SR2
      - serious
      - The pump rows are judged on the schematic cell, while the requirements hold them on the
@@ -351,6 +349,65 @@ which comes after the specification.
      - pytest skipped the datasheet plot test in CI because matplotlib was missing.
      - .ci/run installs python3-matplotlib.
      - The test runs in CI.
+
+Junctions of the drawn cell
+---------------------------
+
+Four cases leave a junction of rcp_cell forward biased by far more than a diode's knee, each the
+emitter of a parasitic bipolar that the MOS models do not contain. Rows now hold every junction of
+the cell at 0.3 V at most in the first window (r2_junctions) and at the first edges of a burst
+(bench/sr1_burst.sp, one cell, a quarter of the array at Voc 4.0 V into 4.2 V); they stand in
+signoff/pending with their figures. Figures are from the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - case
+     - fix as built
+     - test or run
+   * - J1
+     - First edges of a burst with vsa at Voc near the battery: the capacitors start charged to
+       vin, about vsa, so a rising top plate climbs a threshold above vin before the pair's PMOS
+       conducts.
+     - Not changed. A soft start (capacitors emptied while parked, S_in and S_ser closed over 2 to
+       4 us) met the rows of this bench, but let vin fall to -0.72 V at Voc 4.0 V into 2.75 V and
+       was not kept (doc/notes.rst).
+     - sr1_burst at every corner: pairs 1.04 to 1.18 V, switch wells, deep n-well and plate
+       drivers 0.37 to 0.58 V (rows sr1_burst_pairs and sr1_burst_switches, pending).
+   * - J2
+     - The vh selector conducts nothing while vsa and vbat lie within a PMOS threshold of each
+       other, so its own sources and the deep n-well carry the difference, and the switch gates
+       pulled up from vh drag it further down.
+     - Not changed. Pull-ups from the switches' own sources were tried and not kept
+       (doc/notes.rst).
+     - sr1_burst_selector: 0.45 to 0.90 V (pending).
+   * - J3
+     - In serial mode at Voc 1.3 V into 2.75 V the top plates rise 0.43 V above vout at tt and
+       0.66 V at ss_cold, because the pair's PMOS has only vsa of gate drive.
+     - Not changed (pending r3_low_battery).
+     - make crossings, part crossings-whole. The top plates are held at 0.4 V in every pump bench:
+       rows r3_pm_top_plate, gates_top_plate, r3_spm_top_plate and r3_sm_top_plate.
+   * - J4
+     - Park pulls the high plate down alone in a window, and the NMOS drains fall below vin before
+       the pair conducts.
+     - Not changed.
+     - r2_junctions: 0.37 V at tt, 0.21 V at ff_hot (pending). dr5_window in make records, after
+       parallel pumping into 2.75 V: RECORD_DR5
+   * - J5
+     - A brown-out of the whole circuit while pumping.
+     - The release latch parks the cells with or without vdd (R4).
+     - r4_whole in make records (vdd lost for 10 us at ratio 0.75, tt): RECORD_R4
+   * - J6
+     - Wiring of the plates and vout adds to the charge drawn back from the battery.
+     - The bottom-plate buses run along their own units and keep 3 um from the other capacitor,
+       vout rises straight from S_out to the PMOS pair on one metal-3 strap, and the switch row
+       puts vout next to its devices. The matching stays: units interleaved one by one, pairs
+       common-centroid.
+     - Wiring capacitance from signoff's pex: 4,248 fF before and 4,222 fF after, on 69,294 um2
+       against 68,300. cell_pm at tt: 1.43 pC before, 1.39 pC after, of which about a third is
+       ringing of the trapezoidal rule (0.94 pC under Gear integration); pending dr2_pin_charge.
 
 Crossings
 ---------

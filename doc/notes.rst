@@ -72,7 +72,17 @@ Clock level shifter rail
 Rail selector dead zone
    The same limit applies to the vh selector. While vsa and vbat lie within a PMOS threshold of
    each other, vh sits 0.45 to 0.7 V below the higher rail (3.52 to 3.76 V in the DR1 run), and an
-   off switch gate then has only about 0.45 V of margin. It is not fixed yet.
+   off switch gate then has only about 0.45 V of margin. Reservoirs of 5 and 10 pF on vh and a
+   20 um selector still left 0.88 to 0.97 V of forward bias on the selector's sources in a window
+   after parallel pumping into 2.75 V (one cell). In bench/sr1_burst.sp (vsa 4.0 V, battery 4.2 V)
+   the selector's sources reach 0.45 to 0.90 V of forward bias over the corners (extracted cell). No two-transistor selector closes this, because each device needs a
+   threshold between the rails, and a diode-connected or always-on path from either rail leaves vh
+   between them. A selector driven by a comparison of vsa and vbat needs a bias current inside the
+   cell, which it does not have yet. Pulling the three switch gates up from their own sources
+   (vsa, vprev, vbat) instead of vh while parked was tried on the soft-started cell, so that parking
+   would draw nothing from vh: a gate above vh then forward biases its pull-up's drain into the vh
+   well, dr1_novdd read 20 uA at ss_cold and the pairs in sr1_burst 0.65 V. It is not fixed (pending
+   sr1_burst_selector).
 
 Hold pull-up drew from the battery
    The stack that holds the release latch without vdd had its three gates on vdd, so it stayed on
@@ -99,6 +109,36 @@ Current through parked plates
    With the plates parked and the switches of parallel mode on, the top plates settle near 3.3 V at
    vsa 2.5 V and both pairs conduct weakly, so about 28 uA flows from vbat into vsa. It lasts only
    while switches are on and the clock is stopped. It is not fixed yet.
+
+Top plate above vout at the first edge of a burst
+   A burst starts with the capacitors charged to vin, which S_in has brought to vsa. With vsa near
+   Voc and the battery at 4.2 V the pair's PMOS sees only vin on its gate, so a rising top plate
+   must climb a threshold above vin before it conducts. bench/sr1_burst.sp (one extracted cell, a
+   quarter of the array at Voc 4.0 V into 4.2 V) reads 1.04 to 1.18 V on the pairs' drains and
+   0.37 to 0.58 V on vout against vbat and vin against vh over the corners. A soft start was built
+   and simulated, and is not kept. Its steps, with the largest excursion above vout at tt on the
+   schematic:
+
+   * Capacitors emptied while parked (top plates to vin through 10 um devices, vin to ground) and
+     the switches held off by park: 0.77 V, because S_in closed within 15 ns and vin reached vsa
+     before the first transfer.
+   * S_in and S_ser gates pulled down through 0.42/8 um from a 1.8 V gate: 0.70 V. The gate
+     crossed its threshold within 100 ns.
+   * The same through two and four 0.42/20 um devices in series: 0.52 V, then 0.36, 0.34 and
+     0.41 V at tt, ss_cold and ff_hot.
+   * Four in series and a 0.3 pF PMOS capacitor on each gate, a fast pull-down of the gate to
+     about vsa, and a plain pull-down in cells whose S_out is off: 0.20 to 0.25 V on the pairs and
+     0.23 V at most on the wells on the extracted cell, every corner.
+
+   The last form failed elsewhere. With Voc 4.0 V into a 2.75 V battery (dr5_window, tt) the empty
+   capacitors of cells 1 to 3 pumped charge out of vin before S_in had closed, so vin fell to
+   -0.72 V and stayed there for microseconds, which forward biases the n+ drain of the vin
+   discharge device into the substrate, and S_ser of cell 3 reached 1.01 V as vout2 rose from
+   empty. The park shifter on vh raised the battery current with vdd absent at ff_hot from 0.73 to
+   0.95 uA, and the added devices raised the cell's pin charge from 1.39 to 1.75 pC at tt. The
+   schematic, the layout and the records of that form are kept apart from the product. A soft start
+   must keep vin supplied whenever vsa lies above vout, for example by a weak path from vsa that
+   closes with S_in's enable, and only slow the switch where vsa lies within a threshold of vout.
 
 Measurement of small currents across a source resistor
    Cell input currents read from a few millivolts across 10 Ohm varied from 240 to 433 uA between

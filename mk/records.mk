@@ -1,6 +1,6 @@
 RECORDS_CONFIG := bench/records/records.toml
 CROSSINGS_CONFIG := bench/records/crossings.toml
-RECORDS := dr4_trim dr4_sp dr4_ps dr5_window dr6_isc250 dr6_isc100
+RECORDS := dr4_trim dr4_sp dr4_ps dr5_window r4_whole dr6_isc250 dr6_isc100
 CHARGE_STOP_RUNS := r5_at_stop r5_above_voc394 r5_above_voc294 r5_dark
 CROSSING_CORNERS := ss_m40_1v8,ff_85_1v71,ss_85,ff_rc_high,ss_rc_low
 CROSSING_BENCHES := cell_pm r4_brownout startup sh_loop charge_stop offset

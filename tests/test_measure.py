@@ -244,6 +244,17 @@ def test_switch_junctions_leave_out_pairs_and_vh_wells():
     assert measure.switch_junctions(worst) == 0.31
 
 
+def test_all_junctions_takes_every_kind_in_both_orders():
+    worst = {"s_in": (0.1, 0), "pair_n": (0.46, 2), "vh_well": (0.9, 1)}
+    assert measure.all_junctions(worst) == 0.9
+    worst["vh_well"] = (0.2, 1)
+    assert measure.all_junctions(worst) == 0.46
+    worst["pair_n"] = (-0.3, 2)
+    assert measure.all_junctions(worst) == 0.2
+    with pytest.raises(measure.MeasureError):
+        measure.all_junctions({})
+
+
 def test_charge_stop_run_without_stops():
     table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
     figures = measure.charge_stop_run(table, supply=1.8)
@@ -292,3 +303,38 @@ def test_count_falls():
     assert measure.count_falls(time, value, 1.8, 0, 10) == 2
     assert measure.count_falls(time, value, 1.8, 2.5, 7) == 1
     assert measure.count_falls(time, value, 1.8, 3.5, 5) == 0
+
+
+def brownout_nodes(time, cell, node, low, at):
+    table = pump_nodes(time, 0, "dnw", -0.5)
+    dip = np.exp(-((time - at) / 0.2e-6) ** 2)
+    name = f"v(xtop.xpump.xcell{cell}.{node})"
+    table[name] = table[name] + (low - table[name]) * dip
+    return table
+
+
+@pytest.mark.parametrize("cell,node", [(0, "t1"), (3, "vin"), (2, "t2")])
+def test_brownout_lowest_node(cell, node):
+    time = np.linspace(20e-6, 45e-6, 25001)
+    figures = measure.brownout(brownout_nodes(time, cell, node, -0.42, 30e-6), 1.8)
+    assert figures["low_v"] == pytest.approx(-0.42, abs=2e-3)
+    # a dip before the loss of vdd is outside the span
+    figures = measure.brownout(brownout_nodes(time, cell, node, -0.42, 22e-6), 1.8)
+    assert figures["low_v"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_brownout_two_dips_both_orders():
+    time = np.linspace(20e-6, 45e-6, 25001)
+    for first, second in ((-0.1, -0.35), (-0.35, -0.1)):
+        table = brownout_nodes(time, 1, "t1", first, 28e-6)
+        dip = np.exp(-((time - 40e-6) / 0.2e-6) ** 2)
+        table["v(xtop.xpump.xcell2.t2)"] = 3.0 + (second - 3.0) * dip
+        assert measure.brownout(table, 1.8)["low_v"] == pytest.approx(min(first, second), abs=2e-3)
+
+
+def test_brownout_missing_node_fails():
+    time = np.linspace(20e-6, 45e-6, 101)
+    table = brownout_nodes(time, 0, "t1", -0.2, 30e-6)
+    del table["v(xtop.xpump.xcell1.vin)"]
+    with pytest.raises(measure.MeasureError):
+        measure.brownout(table, 1.8)

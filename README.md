@@ -86,6 +86,7 @@ time on the 8 cores:
 | offset | 3.5 to 4 min | 20 |
 | model (cell fit, four-cell pump, model) | about 1 min | 3, and 3 under the planted capacitor fault |
 | cell_pm, r4_brownout | about 1 min | 3 each, and 3 of cell_pm on the drawn cell alone |
+| sr1_burst | about 40 s | 3 |
 | startup, dr1_novdd, sh_loop | 1 to 30 s | 3 each |
 | logic testbenches, OpenROAD flow | under 1 s, about 3 min | 1 each, and the flow once more in make all |
 
@@ -109,7 +110,7 @@ The tests, as CI runs them (the measurement scripts under pytest and the logic's
 fingers merged, `make gates` runs the logic's OpenROAD flow and converts its routed netlist and SPEF into
 build/gates/ for pump_gates, `make records` runs the design-review cases that
 are too long for CI (two windows with a mode change, a window at Voc 4.0 V after pumping into 2.75 V, two
-windows at low Isc, the four cells forced to serial mode), `make convergence` runs the whole-circuit
+windows at low Isc, the four cells forced to serial mode, a loss of vdd for 10 us while pumping), `make convergence` runs the whole-circuit
 benches at every corner at the tolerances that ngspice sets and at trial tolerances and compares every
 figure, `make charge-stop-runs` runs the whole circuit with the battery at and above the
 charge stop, `make model-records` runs the real-number model over the array, light and battery
