@@ -393,12 +393,19 @@ signoff/pending with their figures. Figures are from the extracted cell.
      - Park pulls the high plate down alone in a window, and the NMOS drains fall below vin before
        the pair conducts.
      - Not changed.
-     - r2_junctions: 0.37 V at tt, 0.21 V at ff_hot (pending). dr5_window in make records, after
-       parallel pumping into 2.75 V: RECORD_DR5
+     - r2_junctions: 0.37 V at tt, 0.21 V at ff_hot (pending). dr5_window in make records (tt),
+       after parallel pumping into 2.75 V: in the second window the NMOS drains reach 0.39 V and
+       the selector's sources 1.05 V. Over the whole run, at the burst starts after each window,
+       the pairs reach 1.12 V, S_ser's well 0.92 V and S_out's 0.47 V, and the battery gives 1.8 mA
+       over 50 ns (4.6 mA peak) into the cells as their switches close.
    * - J5
      - A brown-out of the whole circuit while pumping.
      - The release latch parks the cells with or without vdd (R4).
-     - r4_whole in make records (vdd lost for 10 us at ratio 0.75, tt): RECORD_R4
+     - r4_whole in make records (vdd lost for 10 us at ratio 0.75, tt): the lowest top plate or
+       vin is -0.13 V, inside the -0.3 V of R4. The junctions are not: a plate left high when the
+       clock stopped rises with vsa until the latch parks it, so the PMOS drains reach 0.87 V above
+       vout and the NMOS drains 0.64 V below vin, and when vdd returns vh sags in the selector's
+       dead zone, 1.14 V below vbat, and S_ser's well reaches 0.39 V (pending r4_whole_junctions).
    * - J6
      - Wiring of the plates and vout adds to the charge drawn back from the battery.
      - The bottom-plate buses run along their own units and keep 3 um from the other capacitor,

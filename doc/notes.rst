@@ -135,8 +135,7 @@ Top plate above vout at the first edge of a burst
    -0.72 V and stayed there for microseconds, which forward biases the n+ drain of the vin
    discharge device into the substrate, and S_ser of cell 3 reached 1.01 V as vout2 rose from
    empty. The park shifter on vh raised the battery current with vdd absent at ff_hot from 0.73 to
-   0.95 uA, and the added devices raised the cell's pin charge from 1.39 to 1.75 pC at tt. The
-   schematic, the layout and the records of that form are kept apart from the product. A soft start
+   0.95 uA, and the added devices raised the cell's pin charge from 1.39 to 1.75 pC at tt. A soft start
    must keep vin supplied whenever vsa lies above vout, for example by a weak path from vsa that
    closes with S_in's enable, and only slow the switch where vsa lies within a threshold of vout.
 
