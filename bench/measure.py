@@ -316,6 +316,15 @@ def all_junctions(worst):
     return max(value for value, _ in worst.values())
 
 
+def junction_figures(worst, label=""):
+    """fb_KIND, fb_max and fb_all figures of a forward_bias result, named with an optional label."""
+    suffix = f"_{label}" if label else ""
+    figures = {f"fb_{kind}{suffix}_v": value for kind, (value, _) in worst.items()}
+    figures[f"fb_max{suffix}_v"] = switch_junctions(worst)
+    figures[f"fb_all{suffix}_v"] = all_junctions(worst)
+    return figures
+
+
 def trim_windows(table, supply):
     """Windows that end inside the trim or span the rise of ready: nothing may latch before ready."""
     time = column(table, "time")
@@ -362,11 +371,7 @@ def two_windows(table, supply):
     decision = first_rise(time, decided, supply, after=TWO_WINDOWS["second"][1])
     figures.update(reverse_currents(table, second_start, decision + UNPARK))
     for label, (start, stop) in (("window", (second_start, decision)), ("run", (3e-6, time[-1]))):
-        worst = forward_bias(table, start, stop)
-        for kind, (value, cell) in worst.items():
-            figures[f"fb_{kind}_{label}_v"] = value
-        figures[f"fb_max_{label}_v"] = switch_junctions(worst)
-        figures[f"fb_all_{label}_v"] = all_junctions(worst)
+        figures.update(junction_figures(forward_bias(table, start, stop), label))
     return figures
 
 
@@ -384,11 +389,7 @@ def one_window(table, supply):
         "decided_edges": count_edges(time, decided, supply, time[0], time[-1]),
     }
     decision = first_rise(time, decided, supply, after=stop)
-    worst = forward_bias(table, start, decision)
-    for kind, (value, _) in worst.items():
-        figures[f"fb_{kind}_v"] = value
-    figures["fb_max_v"] = switch_junctions(worst)
-    figures["fb_all_v"] = all_junctions(worst)
+    figures.update(junction_figures(forward_bias(table, start, decision)))
     return figures
 
 
@@ -406,12 +407,7 @@ def brownout(table, supply):
         raise MeasureError(f"no samples from {start:g} to {stop:g} s")
     lowest = min(float(column(table, f"v(xtop.xpump.xcell{index}.{name})")[inside].min())
                  for index in range(4) for name in ("t1", "t2", "vin"))
-    worst = forward_bias(table, start, stop)
-    figures = {"low_v": lowest}
-    for kind, (value, _) in worst.items():
-        figures[f"fb_{kind}_v"] = value
-    figures["fb_all_v"] = all_junctions(worst)
-    return figures
+    return {"low_v": lowest} | junction_figures(forward_bias(table, start, stop))
 
 
 KINDS = {

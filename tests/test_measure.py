@@ -255,6 +255,14 @@ def test_all_junctions_takes_every_kind_in_both_orders():
         measure.all_junctions({})
 
 
+def test_junction_figures_names_and_worst():
+    worst = {"s_in": (0.1, 0), "dnw": (0.25, 3), "pair_n": (0.46, 2)}
+    figures = measure.junction_figures(worst, "window")
+    assert figures["fb_pair_n_window_v"] == 0.46
+    assert (figures["fb_max_window_v"], figures["fb_all_window_v"]) == (0.25, 0.46)
+    assert measure.junction_figures(worst)["fb_s_in_v"] == 0.1
+
+
 def test_charge_stop_run_without_stops():
     table = measure.read_table(os.path.join(CASES, "whole_spm.txt"))
     figures = measure.charge_stop_run(table, supply=1.8)
@@ -306,7 +314,7 @@ def test_count_falls():
 
 
 def brownout_nodes(time, cell, node, low, at):
-    table = pump_nodes(time, 0, "dnw", -0.5)
+    table = pump_nodes(time, 0, "pair_p", -0.2)
     dip = np.exp(-((time - at) / 0.2e-6) ** 2)
     name = f"v(xtop.xpump.xcell{cell}.{node})"
     table[name] = table[name] + (low - table[name]) * dip
