@@ -357,7 +357,8 @@ Four cases leave a junction of rcp_cell forward biased by far more than a diode'
 emitter of a parasitic bipolar that the MOS models do not contain. Rows now hold every junction of
 the cell at 0.3 V at most in the first window (r2_junctions) and at the first edges of a burst
 (bench/sr1_burst.sp, one cell, a quarter of the array at Voc 4.0 V into 4.2 V); they stand in
-signoff/pending with their figures. Figures are from the extracted cell.
+signoff/pending with their figures. Figures are from the extracted cell, in the clean-clone CI run
+of 75494f7 for rows and in ``make records`` at tt for records.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +376,9 @@ signoff/pending with their figures. Figures are from the extracted cell.
        4 us) met the rows of this bench, but let vin fall to -0.72 V at Voc 4.0 V into 2.75 V and
        was not kept (doc/notes.rst).
      - sr1_burst at every corner: pairs 1.04 to 1.18 V, switch wells, deep n-well and plate
-       drivers 0.37 to 0.58 V (rows sr1_burst_pairs and sr1_burst_switches, pending).
+       drivers 0.37 to 0.58 V (rows sr1_burst_pairs and sr1_burst_switches, pending). The whole
+       circuit shows the same: in pump_pm at tt the first edges after the window put a top plate
+       1.06 V above vout, while its row judges only 26 to 46 us.
    * - J2
      - The vh selector conducts nothing while vsa and vbat lie within a PMOS threshold of each
        other, so its own sources and the deep n-well carry the difference, and the switch gates

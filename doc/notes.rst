@@ -253,6 +253,16 @@ Kit cells inside the analog schematics
 Whole-circuit runs
 ------------------
 
+Gate-level run at every corner
+   A new row on pump_gates was written without the corner list of the other gates rows, so signoff
+   started the 55-minute gate-level run at ss_cold and ff_hot too, which would have taken CI past
+   its time limit. The row now lists tt alone, with the same reason as the others.
+
+Logic outputs during the supply ramp
+   In pump_pm at tt the kit buffers that carry decided and the mode registers rise to 0.35 and
+   0.39 V while vdd ramps, before the logic's reset holds them. That stays below the inverters'
+   threshold at 1.8 V, and the edge counts use a hysteresis that ignores it.
+
 Mode registers that flipped at large time steps
    A whole-circuit run takes about 35 CPU-minutes at tt on a loaded machine (pump_pm, 46 us,
    57,000 time points and 229,000 Newton iterations at about 6 ms of device evaluation each),
