@@ -81,8 +81,28 @@ Rail selector dead zone
    cell, which it does not have yet. Pulling the three switch gates up from their own sources
    (vsa, vprev, vbat) instead of vh while parked was tried on the soft-started cell, so that parking
    would draw nothing from vh: a gate above vh then forward biases its pull-up's drain into the vh
-   well, dr1_novdd read 20 uA at ss_cold and the pairs in sr1_burst 0.65 V. It is not fixed (pending
-   sr1_burst_selector).
+   well, dr1_novdd read 20 uA at ss_cold and the pairs in sr1_burst 0.65 V.
+
+   A comparison of vsa and vbat inside the cell was then built, drawn and simulated, and is not
+   kept yet. An NMOS pair with a PMOS mirror on vh and a second stage close one more PMOS from the
+   higher rail once the cell is released; the tail and the second stage's load are long NMOS in
+   series with their gates on vdd (270 to 290 nA a cell), so they draw nothing without vdd.
+   sr1_burst_selector read 0.01 to 0.03 V at every corner on the extracted cell, and dr1_novdd
+   at most 0.05 uA. Three forms failed elsewhere:
+
+   * Second-stage output held high until release: at release the vsa side closed at once while
+     the weak load pulled the output down over 0.7 us, so vsa and vbat were joined through vh. The
+     whole circuit at Voc 4.0 V into 4.2 V drew about 100 pC from the battery at release, and at
+     ss_cold 24.5 uA over 50 ns inside the first window (x_voc40_b42, make crossings).
+   * Output held low from hold alone: without vdd and with vsa at 4.0 V above a 2.75 V battery,
+     171 uA ran from vsa into the battery through vh (one cell, tt, schematic), and r2_window read
+     0.70 V of forward bias at ss_cold.
+   * Output held low only while vdd is up, with vout left without a discharge device and a 40 um
+     vbat side: the one-cell brown-out improved (below), but r2_window read 0.31 V on a switch
+     well at ss_cold, and the gate-level run's lo trim code came out one step from the
+     co-simulated run's (gates_code_difference 32) in the clean-clone CI run of 8852c7f.
+
+   It is not fixed (pending sr1_burst_selector).
 
 Hold pull-up drew from the battery
    The stack that holds the release latch without vdd had its three gates on vdd, so it stayed on
@@ -138,6 +158,53 @@ Top plate above vout at the first edge of a burst
    0.95 uA, and the added devices raised the cell's pin charge from 1.39 to 1.75 pC at tt. A soft start
    must keep vin supplied whenever vsa lies above vout, for example by a weak path from vsa that
    closes with S_in's enable, and only slow the switch where vsa lies within a threshold of vout.
+
+Top plates above vout in serial mode at a low battery
+   At Voc 1.3 V into 2.75 V the four cells in series have far more gain than the battery needs,
+   so each steps up by only about 0.4 V while vsa is about 1.1 V. The PMOS of the pair has the
+   lower top plate, at vin, on its gate, so it turns off once the higher plate lies less than its
+   threshold minus that step above vout, and the plate stays there for the whole phase. The pump
+   alone, forced to serial mode (16 to 20 us), read 0.44 and 0.68 V at tt and ss_cold on the
+   schematic, against 0.4 V. Width moves the threshold only through the subthreshold slope:
+
+   * PMOS pair 240 um instead of 120 um: 0.38 and 0.63 V.
+   * PMOS pair 480 um: 0.32 and 0.57 V, with the battery current down from 40 to 38 uA at tt.
+   * Both pairs doubled (NMOS 80 um, PMOS 240 um): 0.43 and 0.66 V.
+
+   None is kept (pending r3_low_battery). Closing it needs a gate drive for the PMOS that does not
+   depend on the step, such as gates driven from a level-shifted clock below vin.
+
+Vin above the parked top plates
+   After release in the first window (r2_window, Voc 4.0 V into 2.75 V) leakage from the off
+   switches lifts vin to 0.37 V while the parked top plates stay at 0 V, so the NMOS pair's drains
+   are forward biased against their p-well at tt (0.21 V at ff_hot). Two more 0.42/4 um NMOS that
+   tie the top plates to vin while parked (gate on pa) brought r2_junctions to 0.001 to 0.02 V at
+   every corner on the extracted cell; they were drawn together with the selector comparison
+   above and are not kept with it yet (pending r2_junctions).
+
+Plates above vout after a loss of vdd
+   When vdd is lost while pumping, the release latch parks the plates within 5 ns, but the
+   0.42/4 um device that discharges vout until release pulls vout to ground faster than the 21 pF
+   top plates fall to vin, so the PMOS drains of the pair are forward biased by 0.71 to 0.98 V
+   over the corners (one cell pumping from a quarter of the array at Voc 3.94 V into 4.2 V, vdd
+   lost for 10 us, schematic). With vout left without a discharge device, so that it follows the
+   plates down through the PMOS pair, and a 40 um vbat side of the selector comparison, the same
+   run read 0.12 to 0.15 V on the pairs and 0.16 to 0.21 V on vh, and the whole circuit (r4_whole,
+   tt) 0.11 V on the PMOS drains. The NMOS drains still fell 0.67 V below vin when park pulled the
+   high plate down alone, and vh sagged 0.90 V while vdd ramped back with the reset held. Not kept,
+   with the comparison (pending r4_whole_junctions).
+
+Charge stop read on a plate edge
+   The charge-stop comparator is strobed on one rising clk edge in 16 while the pump runs, so its
+   decision falls on a plate edge, and with the battery at 4.22 V the stop latched within 2 us of
+   the burst start, at least 7 mV below its quiet threshold of 4.229 V (pump_pm's conditions,
+   tt). A form in which phase skips the pulse of the clk period that the strobe opens, with the
+   cells released, was built and simulated, and is not kept. A battery ramped by 0.4 mV a
+   microsecond while pumping (1.28 mV between strobes) latched the stop at 4.2333 V at tt,
+   against 4.230 V quiet, so the strobe no longer fired early. But over the held period the array
+   charges its input capacitance alone, so vsa rises by about 0.4 V at ratio 0.75, and the first
+   edge after it lifts a top plate further above vout: 0.26 V in pump_pm at tt against 0.11 V,
+   and 0.405 V in pump_sm at ss_cold against 0.37 V, beyond the 0.4 V of r3_sm_top_plate.
 
 Measurement of small currents across a source resistor
    Cell input currents read from a few millivolts across 10 Ohm varied from 240 to 433 uA between
