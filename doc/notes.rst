@@ -77,8 +77,7 @@ Rail selector dead zone
    after parallel pumping into 2.75 V (one cell). In bench/sr1_burst.sp (vsa 4.0 V, battery 4.2 V)
    the selector's sources reach 0.45 to 0.90 V of forward bias over the corners (extracted cell). No two-transistor selector closes this, because each device needs a
    threshold between the rails, and a diode-connected or always-on path from either rail leaves vh
-   between them. A selector driven by a comparison of vsa and vbat needs a bias current inside the
-   cell, which it does not have yet. Pulling the three switch gates up from their own sources
+   between them. Pulling the three switch gates up from their own sources
    (vsa, vprev, vbat) instead of vh while parked was tried on the soft-started cell, so that parking
    would draw nothing from vh: a gate above vh then forward biases its pull-up's drain into the vh
    well, dr1_novdd read 20 uA at ss_cold and the pairs in sr1_burst 0.65 V.
@@ -190,7 +189,7 @@ Plates above vout after a loss of vdd
    lost for 10 us, schematic). With vout left without a discharge device, so that it follows the
    plates down through the PMOS pair, and a 40 um vbat side of the selector comparison, the same
    run read 0.12 to 0.15 V on the pairs and 0.16 to 0.21 V on vh, and the whole circuit (r4_whole,
-   tt) 0.11 V on the PMOS drains. The NMOS drains still fell 0.67 V below vin when park pulled the
+   tt, extracted cell) 0.11 V on the PMOS drains. The NMOS drains still fell 0.67 V below vin when park pulled the
    high plate down alone, and vh sagged 0.90 V while vdd ramped back with the reset held. Not kept,
    with the comparison (pending r4_whole_junctions).
 
@@ -204,7 +203,8 @@ Charge stop read on a plate edge
    against 4.230 V quiet, so the strobe no longer fired early. But over the held period the array
    charges its input capacitance alone, so vsa rises by about 0.4 V at ratio 0.75, and the first
    edge after it lifts a top plate further above vout: 0.26 V in pump_pm at tt against 0.11 V,
-   and 0.405 V in pump_sm at ss_cold against 0.37 V, beyond the 0.4 V of r3_sm_top_plate.
+   and 0.405 V in pump_sm at ss_cold against 0.37 V, beyond the 0.4 V of r3_sm_top_plate
+   (whole circuit, extracted cell).
 
 Measurement of small currents across a source resistor
    Cell input currents read from a few millivolts across 10 Ohm varied from 240 to 433 uA between
