@@ -29,12 +29,16 @@ xcell vsa vsa vbat_cell vout phase park en_in en_ser en_out rst_n vdd 0 rcp_cell
 
 .save i(vbat) i(vpin) v(xcell.win) v(vsa) v(vbat) v(vout) v(xcell.t1) v(xcell.t2) v(xcell.b1) v(xcell.b2) v(xcell.vin)
 * Pin currents are pulses of about 1 ns, so the step is held short to integrate them.
+.save v(vsa) v(vbat_cell) v(vout) v(xcell.vin) v(xcell.t1) v(xcell.t2) v(xcell.b1) v(xcell.b2) v(xcell.vh) v(xcell.win) v(xcell.wser) v(xcell.hold)
 .tran 0.2n 5u
 
 .control
 set from=3u
 set to=5u
 run
+set startrails = ( vsa vbat )
+set startnodes = ( vsa vbat_cell vout xcell.vin xcell.t1 xcell.t2 xcell.b1 xcell.b2 xcell.vh xcell.win xcell.wser xcell.hold )
+.include $ROOT/bench/start_check.inc
 meas tran ibat_avg avg i(vbat) from=$from to=$to
 
 * charge drawn back from the battery pin, the pin source points into the cell

@@ -35,10 +35,14 @@ xpump vsa vbat phase park en_in0 en_in1 en_in2 en_in3 en_ser0 en_ser1 en_ser2 en
 + en_out0 en_out1 en_out2 en_out3 rst_n vdd 0 rcp_pump
 
 .save v(vsa) i(vbat) v(xpump.xcell0.vh) v(xpump.xcell3.gout)
+.save v(vsa) v(vbat) v(xpump.vout0) v(xpump.xcell0.vin) v(xpump.xcell0.t1) v(xpump.xcell0.t2) v(xpump.xcell0.b1) v(xpump.xcell0.b2) v(xpump.xcell0.vh) v(xpump.xcell0.win) v(xpump.xcell0.wser) v(xpump.xcell0.hold) v(xpump.vout1) v(xpump.xcell1.vin) v(xpump.xcell1.t1) v(xpump.xcell1.t2) v(xpump.xcell1.b1) v(xpump.xcell1.b2) v(xpump.xcell1.vh) v(xpump.xcell1.win) v(xpump.xcell1.wser) v(xpump.xcell1.hold) v(xpump.vout2) v(xpump.xcell2.vin) v(xpump.xcell2.t1) v(xpump.xcell2.t2) v(xpump.xcell2.b1) v(xpump.xcell2.b2) v(xpump.xcell2.vh) v(xpump.xcell2.win) v(xpump.xcell2.wser) v(xpump.xcell2.hold) v(xpump.vout3) v(xpump.xcell3.vin) v(xpump.xcell3.t1) v(xpump.xcell3.t2) v(xpump.xcell3.b1) v(xpump.xcell3.b2) v(xpump.xcell3.vh) v(xpump.xcell3.win) v(xpump.xcell3.wser) v(xpump.xcell3.hold)
 .tran 20n 20u
 
 .control
 run
+set startrails = ( vsa vbat )
+set startnodes = ( vsa vbat xpump.vout0 xpump.xcell0.vin xpump.xcell0.t1 xpump.xcell0.t2 xpump.xcell0.b1 xpump.xcell0.b2 xpump.xcell0.vh xpump.xcell0.win xpump.xcell0.wser xpump.xcell0.hold xpump.vout1 xpump.xcell1.vin xpump.xcell1.t1 xpump.xcell1.t2 xpump.xcell1.b1 xpump.xcell1.b2 xpump.xcell1.vh xpump.xcell1.win xpump.xcell1.wser xpump.xcell1.hold xpump.vout2 xpump.xcell2.vin xpump.xcell2.t1 xpump.xcell2.t2 xpump.xcell2.b1 xpump.xcell2.b2 xpump.xcell2.vh xpump.xcell2.win xpump.xcell2.wser xpump.xcell2.hold xpump.vout3 xpump.xcell3.vin xpump.xcell3.t1 xpump.xcell3.t2 xpump.xcell3.b1 xpump.xcell3.b2 xpump.xcell3.vh xpump.xcell3.win xpump.xcell3.wser xpump.xcell3.hold )
+.include $ROOT/bench/start_check.inc
 let iout = -i(vbat)
 meas tran leak avg iout from=10u to=20u
 meas tran leak_max max iout from=1u to=20u

@@ -60,7 +60,7 @@ xbd1 ld1 0 0 vdd vdd cld1 sky130_fd_sc_hd__buf_1
 xbd0 ld0 0 0 vdd vdd cld0 sky130_fd_sc_hd__buf_1
 
 .control
-save nhi_src nlo_src nld_src ready out_hi out_lo out_ld chi4 chi3 chi2 chi1 chi0 clo4 clo3 clo2 clo1 clo0 cld4 cld3 cld2 cld1 cld0
+save vdd nbias pbias rst_n out_hi out_lo out_ld xcmphi.tail xcmphi.dp xcmphi.dn xcmphi.tail2 xcmphi.ep xcmphi.en xcmplo.tail xcmplo.dp xcmplo.dn xcmplo.tail2 xcmplo.ep xcmplo.en xcmpld.tail xcmpld.dp xcmpld.dn xcmpld.tail2 xcmpld.ep xcmpld.en nhi_src nlo_src nld_src ready out_hi out_lo out_ld chi4 chi3 chi2 chi1 chi0 clo4 clo3 clo2 clo1 clo0 cld4 cld3 cld2 cld1 cld0
 
 * power-up, reset release and the five-step search
 * At ss and -40 C the reset is released only after about 5 us, so the search is awaited in
@@ -68,6 +68,9 @@ save nhi_src nlo_src nld_src ready out_hi out_lo out_ld chi4 chi3 chi2 chi1 chi0
 let tnext = 6u
 stop when time = 6u
 tran 2n 40u
+set startrails = ( vdd )
+set startnodes = ( vdd nbias pbias rst_n out_hi out_lo out_ld xcmphi.tail xcmphi.dp xcmphi.dn xcmphi.tail2 xcmphi.ep xcmphi.en xcmplo.tail xcmplo.dp xcmplo.dn xcmplo.tail2 xcmplo.ep xcmplo.en xcmpld.tail xcmpld.dp xcmpld.dn xcmpld.tail2 xcmpld.ep xcmpld.en )
+.include $ROOT/bench/start_check.inc
 let n = length(time) - 1
 repeat 40
   if ready[n] lt 0.9

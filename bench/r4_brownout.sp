@@ -29,10 +29,14 @@ xcell vsa vsa vbat vout phase park en_in en_ser en_out rst_n vdd 0 rcp_cell
 
 .save v(vdd) v(vsa) v(vout) v(xcell.t1) v(xcell.t2) v(xcell.b1) v(xcell.b2) v(xcell.vin) v(xcell.hold) v(xcell.vh)
 + v(xcell.rel) v(xcell.gin) v(xcell.gout) i(vbat)
+.save v(vsa) v(vbat) v(vout) v(xcell.vin) v(xcell.t1) v(xcell.t2) v(xcell.b1) v(xcell.b2) v(xcell.vh) v(xcell.win) v(xcell.wser) v(xcell.hold)
 .tran 1n 18u
 
 .control
 run
+set startrails = ( vsa vbat )
+set startnodes = ( vsa vbat vout xcell.vin xcell.t1 xcell.t2 xcell.b1 xcell.b2 xcell.vh xcell.win xcell.wser xcell.hold )
+.include $ROOT/bench/start_check.inc
 meas tran t1_min min v(xcell.t1) from=2.5u to=18u
 meas tran t2_min min v(xcell.t2) from=2.5u to=18u
 meas tran vin_min min v(xcell.vin) from=2.5u to=18u

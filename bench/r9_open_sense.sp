@@ -44,7 +44,7 @@ xb1 l1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
 xb0 l0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
 
 .control
-save clk_src vbat vbsns tld ready full c4 c3 c2 c1 c0
+save clk_src vbat vbsns tld ready full c4 c3 c2 c1 c0 vdd vbat vbsns t66 t44 tld vref tref nbias pbias rst_n full xcmpld.tail xcmpld.dp xcmpld.dn xcmpld.tail2 xcmpld.ep xcmpld.en
 
 * power-up, reset release and the five-step search with the battery at 4.22 V
 * At ss and -40 C the reset is released only after about 5 us, so the search is awaited in
@@ -52,6 +52,9 @@ save clk_src vbat vbsns tld ready full c4 c3 c2 c1 c0
 let tnext = 6u
 stop when time = 6u
 tran 2n 1m 0 50n
+set startrails = ( vdd vbat )
+set startnodes = ( vdd vbat vbsns t66 t44 tld vref tref nbias pbias rst_n full xcmpld.tail xcmpld.dp xcmpld.dn xcmpld.tail2 xcmpld.ep xcmpld.en )
+.include $ROOT/bench/start_check.inc
 let n = length(time) - 1
 repeat 40
   if ready[n] lt 0.9

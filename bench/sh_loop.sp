@@ -58,5 +58,11 @@ foreach v 0.2 0.45 0.7
 end
 echo "a1_pm_deg = $&pm1"
 echo "a2_pm_deg = $&pm2"
+
+* initial solution at the last input, as a transient of one step
+tran 1n 1n
+set startrails = ( vdd )
+set startnodes = ( vdd nbias pbias a1o hold a2ld a2o )
+.include $ROOT/bench/start_check.inc
 .endc
 .end

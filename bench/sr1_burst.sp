@@ -30,10 +30,14 @@ xcell vsa vsa vbat vout phase park en_in en_ser en_out rst_n vdd 0 rcp_cell
 
 .save v(vsa) v(vbat) v(vout) v(xcell.t1) v(xcell.t2) v(xcell.b1) v(xcell.b2) v(xcell.vin) v(xcell.vh)
 + v(xcell.win) v(xcell.wser) v(xcell.gin) v(xcell.gser) v(xcell.gout)
+.save v(vsa) v(vbat) v(vout) v(xcell.vin) v(xcell.t1) v(xcell.t2) v(xcell.b1) v(xcell.b2) v(xcell.vh) v(xcell.win) v(xcell.wser) v(xcell.hold)
 .tran 0.5n 12u
 
 .control
 run
+set startrails = ( vsa vbat )
+set startnodes = ( vsa vbat vout xcell.vin xcell.t1 xcell.t2 xcell.b1 xcell.b2 xcell.vh xcell.win xcell.wser xcell.hold )
+.include $ROOT/bench/start_check.inc
 set from=2.8u
 set to=12u
 

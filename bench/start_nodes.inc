@@ -1,4 +1,5 @@
 * nodes whose initial solution is held to the rails, saved for bench/start_check.inc
+set startrails = ( vsa vbat )
 set startnodes = ( vsa vbat vdd xtop.xctrl.vk xtop.xctrl.xdivarr.rt xtop.xctrl.xdivarr.rb
 + xtop.xctrl.xdivbat.rt1 xtop.xctrl.xdivbat.rt2 xtop.xctrl.xdivbat.rt3 xtop.xctrl.tld xtop.xctrl.xdivbat.ra
 + xtop.xctrl.t66 xtop.xctrl.xdivbat.rb xtop.xctrl.t44 xtop.xctrl.xdivbat.rc xtop.xctrl.xdivref.rt

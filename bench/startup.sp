@@ -51,6 +51,9 @@ foreach tr 1e-6 100e-6
     let worst = s
   end
   if $tr < 2e-6
+    set startrails = ( vdd vsa )
+    set startnodes = ( vdd nbias pbias rst_n vk vkh xsh.a1o xsh.hold )
+.include $ROOT/bench/start_check.inc
     meas tran vkh_held find v(vkh) at=26u
     meas tran vk_end find v(vk) at=26u
     let sh = (vkh_held - vk_end)*1e3

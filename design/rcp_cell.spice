@@ -38,6 +38,10 @@ xmdvin vin hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 
 xmdvout vout hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmdt1 t1 hold vin vin sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmdt2 t2 hold vin vin sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* While parked the top plates stay tied to vin as well, so that a plate that park pulls down
+* alone cannot fall below the pair's p-well. Off while pumping, so it adds only its drain.
+xmpt1 t1 pa vin vin sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpt2 t2 pa vin vin sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * clock level shifter
 xmphb phb phase vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -9,7 +9,7 @@ xmselnn gp cal inn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmselnp gp calb inn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * preamp, first stage
-xmtail0 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three bias units, 750 nA
+xmtail0 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three bias units, 3 x 247 nA at tt: w and l of xmp1 in rcp_bias for a ratio of 1, l = 4 for under 1.4% from its drain voltage (bias_unit)
 xmtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xminp dp gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 um2, weak inversion
@@ -22,7 +22,7 @@ cwdp dp vss 5f $ wire estimate
 cwdn dn vss 5f $ wire estimate
 
 * preamp, second stage, crossed so that ep follows dp
-xmtail20 tail2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units, 500 nA
+xmtail20 tail2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units, 2 x 247 nA at tt, sized as xmtail0
 xmtail21 tail2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmep ep dn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmen en dp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,7 +37,7 @@ cwen en vss 3f $ wire estimate
 * a set bit steers its units to dn, which moves the trip towards out high
 xmb0n c0b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb0p c0b c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmu0 m0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=20 nf=1 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ fingers of w=0.54, two in series, about 7 nA a finger
+xmu0 m0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=20 nf=1 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ fingers of w=0.54, two in series, about 15 nA a finger at tt (bias_unit)
 xmv0 s0 pbias m0 vdd sky130_fd_pr__pfet_01v8 w=0.54 l=20 nf=1 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 xmsw0n dn c0b s0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsw0p dp c0 s0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

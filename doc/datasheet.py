@@ -11,14 +11,23 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import extract
 import measure
 
 CONFIGS = ["signoff/isslightpump.toml", "signoff/rcp_cell.toml"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 RECORDS_HEADER = ["voc_v", "isc_ma", "vbat_v", "ratio", "mode_gain", "ibat_ua", "iarray_ua", "vsa_v", "eff_pct"]
+RATIO_HEADER = ["isc_ma", "vbat_v", "voc_v", "ratio", "forced", "mode_gain", "ibat_ua", "iarray_ua", "vsa_v", "eff_pct"]
 GAINS = {2: "parallel", 3: "serial-parallel", 5: "serial"}
 THRESHOLDS = (0.44, 0.66)
+K = 0.8
+# whole-circuit runs drawn over the model's ratio curves: the benches of the sign-off configuration,
+# each required, and the crossings of make crossings-whole, each where it was run
+WHOLE_BENCHES = ("pump_pm", "pump_spm", "pump_sm")
+CROSSING_BENCHES = ("x_voc13_b275", "x_voc13_b42", "x_voc40_b275", "x_voc40_b42")
+WHOLE_FIGURES = ["mode_gain", "ibat_ua", "eff_pct"]
 CLOCK_PERIOD = 200e-9
 SEQUENCE_BENCH, SEQUENCE_FILE = "pump_pm", "whole.txt"
 COMMAND_SOURCES = {
@@ -256,6 +265,73 @@ def read_records(path):
     return records
 
 
+def read_ratio(path):
+    """The model over the ratio, each mode forced (forced 2, 3, 5) and chosen (forced 0), by panel."""
+    lines = [line.split() for line in read_text(path, "model ratio table").splitlines() if line.strip()]
+    if not lines or lines[0] != RATIO_HEADER:
+        raise DatasheetError(f"{path}: header is not {' '.join(RATIO_HEADER)}")
+    if len(lines) < 2:
+        raise DatasheetError(f"{path}: no rows")
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(RATIO_HEADER):
+            raise DatasheetError(f"{path}:{number}: {' '.join(words[5:]) or 'short row'}")
+        try:
+            row = dict(zip(RATIO_HEADER, map(float, words)))
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: unparsed row {' '.join(words)}")
+        if not all(map(math.isfinite, row.values())):
+            raise DatasheetError(f"{path}:{number}: value that is not finite")
+        gain, forced = row["mode_gain"], row["forced"]
+        if gain not in GAINS or forced not in (0, *GAINS) or forced and forced != gain:
+            raise DatasheetError(f"{path}:{number}: gain {gain:g} with forced {forced:g}")
+        if abs(row["ratio"] - K * row["voc_v"] / row["vbat_v"]) > 0.002:
+            raise DatasheetError(f"{path}:{number}: ratio {row['ratio']:g} is not {K} Voc / Vbat")
+        rows.append(row)
+    for panel in panels(rows):
+        present = {row["forced"] for row in rows if (row["isc_ma"], row["vbat_v"]) == panel}
+        if present != {0, *GAINS}:
+            raise DatasheetError(f"{path}: Isc {panel[0]:g} mA into {panel[1]:g} V lacks "
+                                 + ", ".join("the chosen mode" if not forced else f"gain {forced:g} forced"
+                                             for forced in sorted({0, *GAINS} - present)))
+    return rows
+
+
+def panels(rows):
+    """(Isc in mA, battery) of each panel, highest battery first."""
+    return sorted({(row["isc_ma"], row["vbat_v"]) for row in rows}, key=lambda panel: (-panel[1], panel[0]))
+
+
+def read_whole(path, deck):
+    """One whole-circuit run at tt: its conditions from the deck and its figures from the post log."""
+    try:
+        figures = extract.read_figures(read_text(path, "whole-circuit figures"), WHOLE_FIGURES)
+        isc, voc, vbat = extract.deck_conditions(deck)
+    except extract.ExtractError as error:
+        raise DatasheetError(f"{path}: {error}")
+    if figures["mode_gain"] not in GAINS:
+        raise DatasheetError(f"{path}: gain {figures['mode_gain']:g} is no mode")
+    return {"isc_ma": isc * 1e3, "vbat_v": vbat, "voc_v": voc, "ratio": K * voc / vbat} | figures
+
+
+def whole_points(config, run, crossings, partial=False):
+    """The whole-circuit runs at tt: the configuration's (required unless partial) and the crossings
+    of make crossings-whole that are in its output folder."""
+    points = []
+    for name in WHOLE_BENCHES:
+        if name not in config["benches"]:
+            continue
+        path = os.path.join(run, config["name"], "spec", name, "tt", "post.log")
+        if partial and not os.path.exists(path):
+            continue
+        points.append({"bench": name} | read_whole(path, os.path.join(ROOT, config["benches"][name]["deck"])))
+    for name in CROSSING_BENCHES:
+        path = os.path.join(crossings, "spec", name, "tt", "post.log")
+        if os.path.exists(path):
+            points.append({"bench": name} | read_whole(path, os.path.join(ROOT, "bench", f"{name}.sp")))
+    return points
+
+
 # row table
 
 def figure_text(entries, samples):
@@ -389,37 +465,52 @@ def plot_sequence(path, table, supply, source):
     plt.close(figure)
 
 
-def plot_ratio(path, records, source):
-    plt = pyplot()
-    figure, (current, efficiency) = plt.subplots(1, 2, figsize=(6, 3))
-    markers = {2: "o", 3: "s", 5: "^"}
-    currents = sorted({record["isc_ma"] for record in records})
-    for colour, isc in enumerate(currents):
-        for vbat in sorted({record["vbat_v"] for record in records}):
-            points = sorted((record for record in records if record["isc_ma"] == isc and record["vbat_v"] == vbat),
-                            key=lambda record: record["ratio"])
-            ratio = [record["ratio"] for record in points]
-            current.plot(ratio, [record["ibat_ua"] for record in points], color=f"C{colour}", lw=0.5)
-            efficiency.plot(ratio, [record["eff_pct"] for record in points], color=f"C{colour}", lw=0.5)
-            for record in points:
-                gain = int(record["mode_gain"])
-                current.plot(record["ratio"], record["ibat_ua"], markers[gain], color=f"C{colour}", ms=3)
-                efficiency.plot(record["ratio"], record["eff_pct"], markers[gain], color=f"C{colour}", ms=3)
+MODE_COLOURS = {2: "C0", 3: "C1", 5: "C2"}
 
-    for axis in (current, efficiency):
-        for threshold in THRESHOLDS:
-            axis.axvline(threshold, color="0.5", ls=":")
-        axis.set_xlabel("ratio 0.8 Voc / Vbat")
-    current.set_ylabel("battery current, uA")
-    efficiency.set_ylabel("efficiency, %")
-    handles = [plt.Line2D([], [], color=f"C{colour}", label=f"Isc {isc:g} mA") for colour, isc in enumerate(currents)]
-    handles += [plt.Line2D([], [], marker=markers[gain], ls="", color="0.3", ms=3, label=f"gain {gain}") for gain in GAINS]
-    current.legend(handles=handles, loc="upper left")
-    current.set_title("model: battery current in the chosen mode")
-    efficiency.set_title("model: battery power over array power")
+
+def plot_ratio(path, rows, points, source):
+    """Battery current and efficiency against the ratio, as Figure 5 of the published design: each
+    mode forced and the mode chosen, one Isc and battery a panel, the model's curves with the whole
+    circuit's runs over them."""
+    plt = pyplot()
+    places = panels(rows)
+    for point in points:
+        if (point["isc_ma"], point["vbat_v"]) not in places:
+            raise DatasheetError(f"{point['bench']} (Isc {point['isc_ma']:g} mA into {point['vbat_v']:g} V) "
+                                 "lies on no panel of the model's ratio table")
+    figure, axes = plt.subplots(len(places), 2, figsize=(6.5, 1.9 * len(places) + 0.5), squeeze=False)
+    for (current, efficiency), (isc, vbat) in zip(axes, places):
+        here = [row for row in rows if (row["isc_ma"], row["vbat_v"]) == (isc, vbat)]
+        for forced in (0, *GAINS):
+            curve = sorted((row for row in here if row["forced"] == forced), key=lambda row: row["ratio"])
+            ratio = [row["ratio"] for row in curve]
+            style = ({"color": "0.75", "lw": 3.0, "label": "mode chosen (model)", "zorder": 1} if not forced else
+                     {"color": MODE_COLOURS[forced], "lw": 0.9, "label": f"gain {forced} forced (model)", "zorder": 2})
+            current.plot(ratio, [row["ibat_ua"] for row in curve], **style)
+            efficiency.plot(ratio, [row["eff_pct"] for row in curve], **style)
+        for point in (point for point in points if (point["isc_ma"], point["vbat_v"]) == (isc, vbat)):
+            for axis, name in ((current, "ibat_ua"), (efficiency, "eff_pct")):
+                axis.plot(point["ratio"], point[name], "o", mfc="none", mec="k", ms=4, zorder=3)
+                axis.annotate(f"{point['bench']}, gain {point['mode_gain']:g}", (point["ratio"], point[name]),
+                              xytext=(3, 3), textcoords="offset points", fontsize=5)
+        for axis in (current, efficiency):
+            for threshold in THRESHOLDS:
+                axis.axvline(threshold, color="0.4", ls=":", lw=0.7)
+            axis.set_xlim(min(row["ratio"] for row in here), max(row["ratio"] for row in here))
+            axis.set_ylim(bottom=0)
+        current.set_ylabel(f"Isc {isc:g} mA, {vbat:g} V\nbattery current, uA")
+        efficiency.set_ylabel("efficiency, %")
+    for axis in axes[-1]:
+        axis.set_xlabel(f"ratio {K} Voc / Vbat (thresholds {THRESHOLDS[0]}, {THRESHOLDS[1]} dotted)")
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    handles.append(plt.Line2D([], [], marker="o", ls="", mfc="none", mec="k", ms=4))
+    labels.append("whole circuit on transistors, tt")
+    figure.legend(handles, labels, loc="upper center", ncols=3)
+    axes[0][0].set_title("battery current")
+    axes[0][1].set_title("battery power over array power")
 
     stamp(figure, source)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.02, 1, 1 - 0.55 / (1.9 * len(places) + 0.5)))
     figure.savefig(path, dpi=100)
     plt.close(figure)
 
@@ -457,6 +548,8 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="datasheet.py")
     parser.add_argument("run", nargs="?", default="build/signoff", help="signoff output folder")
     parser.add_argument("--records", default="build/model/records.tt.txt", help="model records table")
+    parser.add_argument("--ratio", default="build/model/ratio.tt.txt", help="model table over the ratio, each mode forced")
+    parser.add_argument("--crossings", default="build/crossings/whole", help="output folder of make crossings-whole")
     parser.add_argument("--config", action="append", help="signoff configuration, once for each")
     parser.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
@@ -467,6 +560,7 @@ def main(argv):
         configs = [read_config(path) for path in args.config or [os.path.join(ROOT, path) for path in CONFIGS]]
         pending = read_pending(args.pending)
         records = read_records(args.records)
+        ratio = read_ratio(args.ratio)
         tables = [(config, row_table(config, args.run, pending, args.partial)) for config in configs]
 
         models = [config for config in configs if SEQUENCE_BENCH in config["benches"]]
@@ -478,12 +572,15 @@ def main(argv):
         whole = os.path.join(args.run, models[0]["name"], "spec", SEQUENCE_BENCH, "tt", SEQUENCE_FILE)
         waveforms = measure.read_table(whole)
         source = bench_sources(models[0], subcircuits())[SEQUENCE_BENCH]
+        points = whole_points(models[0], args.run, args.crossings, args.partial)
         pyplot()
 
         os.makedirs(args.out, exist_ok=True)
         write_rows(os.path.join(args.out, "datasheet_rows.rst"), args.run, tables, args.partial)
         plot_sequence(os.path.join(args.out, "datasheet_sequence.png"), waveforms, typical["vdd"], f"{whole} ({source})")
-        plot_ratio(os.path.join(args.out, "datasheet_ratio.png"), records, f"{args.records} (model)")
+        runs = ", ".join(point["bench"] for point in points) or "none"
+        plot_ratio(os.path.join(args.out, "datasheet_ratio.png"), ratio, points,
+                   f"{args.ratio} (model); {args.run} and {args.crossings} at tt ({source}): {runs}")
         plot_mode_map(os.path.join(args.out, "datasheet_modes.png"), records, f"{args.records} (model)")
     except (DatasheetError, measure.MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -301,7 +301,11 @@ one clk later, so every switch turns off by the same path as at a window, and it
 next window clears it. The pump therefore stops at most once a window, and the hysteresis of the
 stop is in time (one window period) rather than in voltage: after each window the comparator is
 read again, and the pump restarts only if the battery has fallen below the threshold. The pin
-full is the comparator's output, ahead of the latch.
+full is the comparator's output, ahead of the latch. While the pump runs the strobe falls on a plate edge, and the stop fires
+several millivolts below its quiet threshold (Open items, d5_stop_under_pumping). The threshold
+holds from -40 to 85 C on one start-up trim: trimmed at one end of the range and used at the
+other, it lies between 4.2085 and 4.2333 V over the three corners (rows r7_cold_trim_hot and
+r7_hot_trim_cold).
 
 ``make charge-stop-runs`` (schematic with the extracted rcp_cell, tt, records outside CI):
 
@@ -366,9 +370,10 @@ The column "simulated on" says what produced each figure.
    * - extracted layout
      - The row of signoff/rcp_cell.toml, where the drawn cell alone is judged after DRC and LVS.
    * - model, on parameters from the extracted rcp_cell
-     - The rows of the model bench (model/bench.py). It characterises one extracted cell, runs the
-       pump forced to parallel mode at ratio 0.75 on transistors, and runs the real-number model
-       (model/rcp_model.sv) on the extracted parameters.
+     - The rows of the model bench (model/bench.py). It characterises one extracted cell and the
+       four-cell pump forced to serial-parallel and serial mode, runs the pump forced to each mode on
+       transistors at the conditions of pump_pm, pump_spm and pump_sm, and runs the real-number model
+       (model/rcp_model.sv) on the extracted parameters at the same three conditions.
    * - RTL in Icarus, OpenROAD flow
      - The rows of rcp_logic's self-checking testbench, its reset test and its routed flow.
 
@@ -377,8 +382,13 @@ Real-number model
 
 The model plots come from ``make model-records``, which runs the model bench at one corner and the
 model over Voc from 1.3 to 4.0 V, Isc of 0.25, 0.5 and 1 mA and a battery of 2.75, 3.6 and 4.2 V
-(build/model/records.tt.txt at tt). They are model figures, not transistor figures. The model's
-agreement with the transistors is held by row model_agreement at ratio 0.75 in parallel mode only.
+(build/model/records.tt.txt at tt), and over the ratio with each mode forced and in the mode that
+it chooses (build/model/ratio.tt.txt). Their curves are model figures; the open circles of the
+ratio plot are whole-circuit runs on transistors. Row model_agreement holds the model against the
+transistors at ratio 0.75 in parallel mode; the model bench also prints its error in
+serial-parallel and serial mode at the conditions of pump_spm and pump_sm (model_error_spm_pct,
+model_error_sm_pct), and ``make model-records`` its error at Voc 1.3 V against the crossings
+(build/model/voc13.tt.txt).
 
 The model's three comparators are instances of model/rcp_cmp_model.sv: a latched decision on each
 rising clock edge from the signal, an input-referred offset and the five-bit trim (3.75 mV a code,
@@ -389,8 +399,11 @@ instances at the offsets of its cases.
 
 .. figure:: datasheet_ratio.png
 
-   Battery current and efficiency of the model against the ratio 0.8·Voc/Vbat in the mode that the
-   model chooses. The dotted lines are the thresholds 0.44 and 0.66.
+   Battery current and efficiency against the ratio 0.8·Voc/Vbat, as Figure 5 of the published
+   design: the model with each mode forced (gain 2, 3 and 5) and in the mode that it chooses, one
+   Isc and battery voltage a panel, and the whole-circuit runs at tt over them (pump_pm, pump_spm,
+   pump_sm, and the crossings of ``make crossings-whole`` where they were run). The dotted lines are
+   the thresholds 0.44 and 0.66.
 
 .. figure:: datasheet_modes.png
 
@@ -416,7 +429,7 @@ and the whole circuit at the ends of the array and battery ranges, outside CI. T
 figures are kept in the Crossings section of doc/design_review.rst. Every block works at every
 crossing. The only row missed there is dr2_pin_charge, as at the corners, and the top plates in
 serial mode into a 2.75 V battery at Voc 1.3 V rise beyond the 0.4 V held at 4.2 V (Open items,
-r3_low_battery).
+r3_serial_top_plate).
 
 Design-review cases
 -------------------
@@ -444,7 +457,7 @@ Each case of doc/design_review.rst is covered by a row of the table above or by 
      - dr4_sp, dr4_ps, dr4_trim in ``make records``
    * - DR5
      - window at Voc 4.0 V after pumping
-     - r2_wells, dr5_window in ``make records``, vh_selector_dead_zone (pending)
+     - r2_wells, r2_junctions, dr5_window in ``make records``, sr1_burst_selector (pending)
    * - DR6
      - low Isc in the window
      - dr6_isc250, dr6_isc100 in ``make records``, r6_light_drop (pending)
@@ -462,19 +475,19 @@ Each case of doc/design_review.rst is covered by a row of the table above or by 
      - sm_current
    * - SR1
      - top-plate excursion
-     - sr1_top_plate_over, sr1_top_plate_under, sr1_burst_start (pending)
+     - sr1_top_plate_over, sr1_top_plate_under, sr1_burst_pairs and sr1_burst_switches (pending)
    * - SR2
      - pump rows on the extracted cell
      - cell_current, and the layout key of rcp_cell in signoff/isslightpump.toml
    * - R2
      - initial solution at Voc 4.0 V into 2.75 V
-     - r2_mode, r2_wells, r2_start
+     - r2_mode, r2_wells, r2_junctions, r2_start, and start_* for every short bench
    * - R3
      - top plates in the stepped-up modes
-     - r3_spm_top_plate, r3_sm_top_plate, r3_low_battery (pending)
+     - r3_spm_top_plate, r3_sm_top_plate, r3_serial_top_plate (pending)
    * - R4
      - brown-out while pumping
-     - r4_lowest_node
+     - r4_lowest_node, r4_whole in ``make records``, r4_whole_junctions (pending)
    * - C5
      - hold pull-up current from the battery
      - dr1_battery_leak
@@ -492,7 +505,10 @@ Each case of doc/design_review.rst is covered by a row of the table above or by 
      - ``make charge-stop-runs`` (stop latch until the next window, switches off)
    * - R6, R7
      - light drop, trim over temperature
-     - r6_light_drop, r7_trim_temperature (pending)
+     - r6_light_drop (pending), r7_cold_trim_hot, r7_hot_trim_cold
+   * - D5
+     - charge stop under pumping
+     - d5_stop_under_pumping (pending)
 
 Open items
 ----------
@@ -509,29 +525,34 @@ summarises it. Rows of the table above that are named there read "not met, pendi
    * - dr2_pin_charge
      - The charge returned at the battery pin each period includes the parasitic capacitance of the
        drawn cell, and exceeds the limit at tt and ff_hot.
-   * - sr1_burst_start
-     - The kit's parasitic bipolars are not in rcp_cell, and at the first edge of a burst from a
-       high vsa a top plate forward biases the PMOS drain junction.
-   * - vh_selector_dead_zone
+   * - sr1_burst_pairs, sr1_burst_switches
+     - At the first edges of a burst from a high vsa a top plate climbs a PMOS threshold above vin,
+       and the pairs' drains and the switch wells are forward biased beyond 0.3 V.
+   * - sr1_burst_selector
      - The two-PMOS selector leaves vh below the higher rail while vsa and vbat are within a
-       threshold of each other, and the selector's own sources are forward biased at the start of a
-       window into a 2.75 V battery.
-   * - bias_unit_current
-     - A bias unit inside rcp_cmp carries more than the bias contract, so each comparator draws more
-       than planned.
-   * - start_check_short_benches
-     - Only the whole-circuit benches check the initial solution against the rails.
+       threshold of each other, and its own sources carry the difference.
+   * - r3_serial_top_plate
+     - In serial mode at Voc 1.3 V into a 2.75 V battery the top plates exceed the 0.4 V held at
+       4.2 V at tt and ss_cold.
+   * - r4_whole_junctions
+     - After a loss of vdd while pumping the pairs' drains and vh are forward biased beyond 0.3 V,
+       although no node falls below -0.3 V.
    * - r6_light_drop
-     - The live check of vsa against the chosen gain is not built, and the battery loses current at
-       low Isc.
-   * - r7_trim_temperature
-     - The charge-stop trim is taken once at start-up. The re-trim in every window is not built.
+     - The live check of vsa against the chosen gain is not built, and the battery loses current
+       after a light drop until the next window.
+   * - d5_stop_under_pumping
+     - The charge-stop comparator is strobed on a plate edge while the pump runs, so the stop fires
+       below its quiet threshold.
+   * - d6_model_low_voc
+     - At Voc 1.3 V and ss_cold the model gives 16 to 29% more current than the whole circuit.
+   * - d8_ratio_plot
+     - The ratio plot in the form of the published design's Figure 5 is drawn only from a finished
+       signoff run.
+   * - offset_mismatch_ff_hot
+     - One of 20 mismatch samples of the offset bench at ff_hot ends beyond 10 mV.
+   * - kit_cells_in_schematics
+     - Three kit inverters inside rcp_por and rcp_sh are simulated from the kit's netlist.
    * - dr7_cpu_budget
      - A whole-circuit run and the signoff run exceed their CPU budgets. Every tolerance setting
        that cut a whole-circuit run by half or more changed a decision of the circuit in at least
        one run (doc/notes.rst), so the default tolerances stay.
-   * - r3_low_battery
-     - In serial mode at Voc 1.3 V into a 2.75 V battery the top plates exceed the 0.4 V held at
-       4.2 V.
-   * - crossings_whole
-     - The whole circuit at Voc 4.0 V into a 4.2 V battery is not recorded yet.

@@ -267,10 +267,11 @@ ff_hot in ``signoff run``.
      - A re-trim of the charge-stop comparator in every window, sharing cal with the mode
        comparators, would drive full high on every 0 bit of its search, set the stop latch inside
        the window, and walk the mode codes away from their start-up values.
-     - Not built yet: the trim runs once at start-up, before ready, while the stop latch ignores
-       full. A re-trim will have its own calibration signal, the stop latch will ignore the
-       comparator while it runs, and the mode comparators will keep their start-up codes.
-     - Pending (r7_trim_temperature).
+     - No re-trim: the trim runs once at start-up, before ready, while the stop latch ignores full,
+       and it holds over temperature without one (R7).
+     - r7_cold_trim_hot and r7_hot_trim_cold: trimmed at -40 C and used at 85 C, and the reverse,
+       4.2085 to 4.2333 V over the three corners (schematic). Over 20 mismatch samples a set at
+       each corner (signoff sim, not in CI) 4.1921 to 4.2447 V.
    * - C2
      - serious
      - A stop that only parks the clock leaves the parallel-mode switches on, and about 28 uA then
@@ -293,8 +294,8 @@ Review of the drawn cell
 The landing with the drawn cell, the model and the datasheet was reviewed by reading its netlists,
 benches, model and documents, by a clean-clone CI run, by whole-circuit runs at conditions that no
 bench runs, and by speed runs of pump_pm. Figures are from the extracted cell at the corner named.
-D5, D6, D8 and D10 are not built yet and stand in signoff/pending; D9 concerns the tracking of k,
-which comes after the specification.
+D5 and D10 are not met yet and stand in signoff/pending, and the ratio plot of D8 is drawn only
+from a finished signoff run; D9 concerns the tracking of k, which comes after the specification.
 
 .. list-table::
    :header-rows: 1
@@ -344,11 +345,49 @@ which comes after the specification.
        nearest clk edge of either sense; the two-window benches use 24.05 and 34.05 us.
      - The logic bench drives smp 1 ns before and after a clk edge, rising and falling; rows r11_*
        at every corner.
+   * - D5
+     - serious
+     - The charge-stop comparator is strobed on one rising clk edge in 16 while the pump runs, so
+       every decision falls on a plate edge. With the battery at 4.22 V the stop latched within 2 us
+       of the burst start, at least 7 mV below its quiet threshold of 4.229 V (tt).
+     - Not changed. A held clock period over the strobe, and a strobe with the mode comparators at
+       the end of each window, were simulated and not kept (doc/notes.rst).
+     - The window strobe met the record: in d5_ramp (whole circuit, extracted cell, a window every
+       20 us, the battery ramped by 1 mV a window) the stop latched at 4.2295 V at tt against
+       4.2298 V quiet and at 4.2335 V at ss_cold against 4.2351 V. It moved the gate-level trim
+       codes (pending d5_stop_under_pumping).
    * - D7
      - minor
      - pytest skipped the datasheet plot test in CI because matplotlib was missing.
      - .ci/run installs python3-matplotlib.
      - The test runs in CI.
+   * - D6
+     - serious
+     - The model's serial ceiling used a completed fraction of 0.55, a hand estimate. Model against
+       the transistors at tt: serial-parallel row -3.6%, serial row -6.4%, Voc 1.3 V and Isc
+       0.25 mA -10.9% into 2.75 V and -15.1% into 4.2 V.
+     - The model bench runs the four extracted cells forced to serial mode (battery 4.2 and 2.75 V)
+       and to serial-parallel mode (2.75 and 4.2 V), vsa held and stepped down, and fits at the
+       corner the ceiling of a chain of cells (share of a complete transfer, knee, and the knee's
+       rise with the cell step), the output resistance and drop of a cell inside a chain, and the
+       input loss of each mode. No hand constant is left in model/rcp_model.sv for the pump.
+     - Model bench figures model_error_spm_pct and model_error_sm_pct, against the pump forced to
+       that mode on the array at the conditions of pump_spm and pump_sm: +1.1, +1.2 and -0.5% and
+       -1.1, -2.4 and -1.9% at tt, ss_cold and ff_hot (``signoff sim`` of the model bench at each
+       corner, extracted cell); model_agreement is unchanged (0.08, 0.16, 0.08%). ``make
+       model-records`` at tt: +0.3% into 2.75 V and +1.8% into 4.2 V at Voc 1.3 V against the
+       crossings' 37.9 and 35.7 uA. At ss_cold the array holds vsa there at 1.18 to 1.22 V, below
+       the fitted points and inside the ceiling's soft knee, and the model gives 30.9 and 26.0 uA
+       against 24.0 and 22.4 uA (+29 and +16%).
+   * - D8
+     - minor
+     - The datasheet's ratio plot joined points of three battery voltages into zig-zag lines.
+     - doc/datasheet.py draws, as Figure 5 of the published design, battery current and efficiency
+       against 0.8·Voc/Vbat for each mode forced (the model's +gain=) and for the mode chosen, one
+       Isc and battery a panel, the thresholds dotted, and the whole-circuit runs at tt (pump_pm,
+       pump_spm, pump_sm and the crossings of ``make crossings-whole``) over the model's curves.
+     - doc/datasheet_ratio.png from ``make datasheet`` after a signoff run, ``make model-records``
+       and ``make crossings-whole``; tests/test_datasheet.py.
 
 Junctions of the drawn cell
 ---------------------------
@@ -356,8 +395,8 @@ Junctions of the drawn cell
 Four cases leave a junction of rcp_cell forward biased by far more than a diode's knee, each the
 emitter of a parasitic bipolar that the MOS models do not contain. Rows now hold every junction of
 the cell at 0.3 V at most in the first window (r2_junctions) and at the first edges of a burst
-(bench/sr1_burst.sp, one cell, a quarter of the array at Voc 4.0 V into 4.2 V); they stand in
-signoff/pending with their figures. Figures are from the extracted cell, in the clean-clone CI run
+(bench/sr1_burst.sp, one cell, a quarter of the array at Voc 4.0 V into 4.2 V). The window row
+is met, and the burst rows stand in signoff/pending with their figures. Figures are from the extracted cell, in the clean-clone CI run
 of 75494f7 for rows and in ``make records`` at tt for records.
 
 .. list-table::
@@ -389,14 +428,18 @@ of 75494f7 for rows and in ``make records`` at tt for records.
    * - J3
      - In serial mode at Voc 1.3 V into 2.75 V the top plates rise 0.43 V above vout at tt and
        0.66 V at ss_cold, because the pair's PMOS has only vsa of gate drive.
-     - Not changed (pending r3_low_battery).
-     - make crossings, part crossings-whole. The top plates are held at 0.4 V in every pump bench:
-       rows r3_pm_top_plate, gates_top_plate, r3_spm_top_plate and r3_sm_top_plate.
+     - Not changed. Three pair widths were simulated and not kept (doc/notes.rst).
+     - r3_serial, the pump alone forced to serial mode at that point: 0.43, 0.64 and 0.29 V at tt,
+       ss_cold and ff_hot (row r3_serial_top_plate, pending). The top plates are held at 0.4 V in
+       every pump bench: rows r3_pm_top_plate, gates_top_plate, r3_spm_top_plate and
+       r3_sm_top_plate.
    * - J4
      - Park pulls the high plate down alone in a window, and the NMOS drains fall below vin before
        the pair conducts.
-     - Not changed.
-     - r2_junctions: 0.37 V at tt, 0.21 V at ff_hot (pending). dr5_window in make records (tt),
+     - Two 0.42/4 um NMOS tie the top plates to vin while parked, gated by pa, inside the pair's
+       deep n-well.
+     - r2_junctions: 0.37 V at tt and 0.21 V at ff_hot before, 0.00008, 0.020 and 0.0003 V at tt,
+       ss_cold and ff_hot after (met). Before the ties, dr5_window in make records (tt),
        after parallel pumping into 2.75 V: in the second window the NMOS drains reach 0.39 V and
        the selector's sources 1.05 V. Over the whole run, at the burst starts after each window,
        the pairs reach 1.12 V, S_ser's well 0.92 V and S_out's 0.47 V, and the battery gives 1.8 mA
@@ -417,7 +460,9 @@ of 75494f7 for rows and in ``make records`` at tt for records.
        common-centroid.
      - Wiring capacitance from signoff's pex: 4,248 fF before and 4,222 fF after, on 69,294 um2
        against 68,300. cell_pm at tt: 1.43 pC before, 1.39 pC after, of which about a third is
-       ringing of the trapezoidal rule (0.94 pC under Gear integration); pending dr2_pin_charge.
+       ringing of the trapezoidal rule (0.94 pC under Gear integration). The parked top-plate ties
+       of J4 bring it to 4,299 fF on 69,470 um2, and cell_pm to 1.49 pC at tt; pending
+       dr2_pin_charge.
 
 Crossings
 ---------
@@ -487,8 +532,11 @@ error of a divider that had not settled.
 The whole circuit ran at the ends of the array and battery ranges at tt and ss_cold (part
 crossings-whole). At Voc 1.3 V and Isc 0.25 mA it chooses serial mode and charges 37.9 and 24.0 uA
 into 2.75 V and 35.7 and 22.4 uA into 4.2 V. At Voc 4.0 V and Isc 1 mA into 2.75 V it chooses
-parallel mode and charges 457.4 uA at both corners. The case at Voc 4.0 V into 4.2 V is not
-recorded yet. Each run has one edge of decided and of each
+parallel mode and charges 457.4 uA at both corners. At Voc 4.0 V and Isc 1 mA into 4.2 V it
+chooses parallel mode and charges 419.7 and 423.6 uA at 76.0% and 77.7% efficiency, with the trim
+codes at 15, the top plates at most 0.11 V above vout and at most 0.01 uA into the IP in the
+window (signoff sim of x_voc40_b42, extracted cell without the parked top-plate ties, which act
+only while parked). Each run has one edge of decided and of each
 mode register. At ss_cold the current into the IP in the first window again reaches 9.5 to 46 uA
 for about 70 ns after the window opens, and the top plates rise 0.66 V above vout in serial mode
 into 2.75 V.

@@ -21,6 +21,15 @@ Bias overshoot at start-up
    With 0.8 pF on each bias line the currents overshot about seven times at start-up and took
    3 to 4 us to settle. The line capacitors are 0.2 pF, and the bias alone settles in 0.9 to 1.5 us.
 
+Comparator bias unit read at the wrong corner
+   The pending list held that a bias unit inside rcp_cmp carried about 351 nA at tt, so that each
+   comparator drew about 2.4 uA. Those are the ff_hot figures: the bias_unit bench reads the tail
+   unit at 247 nA at tt (reference branch 248 nA), 171 nA at ss_cold (172) and 352 nA at ff_hot
+   (352), and the comparator at 1.71, 1.31 and 2.58 uA with the latch idle (2.09, 1.56 and
+   3.11 uA strobed at 5 MHz). The copy is within 1.4% of the reference at every corner; the spread
+   is the reference's own, n·Vt·ln 4 over a res_xhigh_po resistor (290 nA from temperature alone
+   at tt and 85 C, 301 nA from the ff process, supply and low resistor corner at 27 C).
+
 Reset trip point tied to the bias
    The first rcp_por compared a resistor current with the bias current, so its trip point spread
    widely over corners. Below about 1.4 V at ss_cold the bias core stops regulating, and a dip to
@@ -170,16 +179,21 @@ Top plates above vout in serial mode at a low battery
    * PMOS pair 480 um: 0.32 and 0.57 V, with the battery current down from 40 to 38 uA at tt.
    * Both pairs doubled (NMOS 80 um, PMOS 240 um): 0.43 and 0.66 V.
 
-   None is kept (pending r3_low_battery). Closing it needs a gate drive for the PMOS that does not
+   None is kept. bench/r3_serial.sp runs the same case on the extracted cell at every corner
+   (row r3_serial_top_plate, pending). Closing it needs a gate drive for the PMOS that does not
    depend on the step, such as gates driven from a level-shifted clock below vin.
 
 Vin above the parked top plates
    After release in the first window (r2_window, Voc 4.0 V into 2.75 V) leakage from the off
    switches lifts vin to 0.37 V while the parked top plates stay at 0 V, so the NMOS pair's drains
-   are forward biased against their p-well at tt (0.21 V at ff_hot). Two more 0.42/4 um NMOS that
-   tie the top plates to vin while parked (gate on pa) brought r2_junctions to 0.001 to 0.02 V at
-   every corner on the extracted cell; they were drawn together with the selector comparison
-   above and are not kept with it yet (pending r2_junctions).
+   are forward biased against their p-well at tt (0.21 V at ff_hot). Two more 0.42/4 um NMOS now
+   tie the top plates to vin while parked (gate on pa), inside the pair's deep n-well. On the
+   extracted cell r2_junctions reads 0.00008, 0.020 and 0.0003 V at tt, ss_cold and ff_hot, and
+   the switch wells stay below 0.0001 V (signoff sim). With the plates held at vin until the
+   burst, the burst start is a little worse at tt: the switch wells 0.45 V against 0.39 V and the
+   selector 0.75 V against 0.68 V in sr1_burst, and the pin charge of cell_pm 1.49 pC against
+   1.39 pC. The lowest node after a brown-out (r4_brownout) rose from -0.20 to -0.16 V. The ties
+   add 77 fF of wiring (4,299 fF in signoff's pex) and 176 um2.
 
 Plates above vout after a loss of vdd
    When vdd is lost while pumping, the release latch parks the plates within 5 ns, but the
@@ -197,14 +211,24 @@ Charge stop read on a plate edge
    The charge-stop comparator is strobed on one rising clk edge in 16 while the pump runs, so its
    decision falls on a plate edge, and with the battery at 4.22 V the stop latched within 2 us of
    the burst start, at least 7 mV below its quiet threshold of 4.229 V (pump_pm's conditions,
-   tt). A form in which phase skips the pulse of the clk period that the strobe opens, with the
-   cells released, was built and simulated, and is not kept. A battery ramped by 0.4 mV a
-   microsecond while pumping (1.28 mV between strobes) latched the stop at 4.2333 V at tt,
-   against 4.230 V quiet, so the strobe no longer fired early. But over the held period the array
-   charges its input capacitance alone, so vsa rises by about 0.4 V at ratio 0.75, and the first
-   edge after it lifts a top plate further above vout: 0.26 V in pump_pm at tt against 0.11 V,
-   and 0.405 V in pump_sm at ss_cold against 0.37 V, beyond the 0.4 V of r3_sm_top_plate
-   (whole circuit, extracted cell).
+   tt). Two fixes were built and simulated, and neither is kept:
+
+   * The pump clock held low for the clk period that the strobe opens, with the cells released. A
+     battery ramped by 0.4 mV a microsecond while pumping (1.28 mV between strobes) latched the
+     stop at 4.2333 V at tt, against 4.230 V quiet. But over the held period the array charges its
+     input capacitance alone, so vsa rises by about 0.4 V at ratio 0.75, and the first edge after
+     it lifts a top plate further above vout: 0.26 V in pump_pm at tt against 0.11 V, and 0.405 V
+     in pump_sm at ss_cold against 0.37 V, beyond the 0.4 V of r3_sm_top_plate (whole circuit,
+     extracted cell).
+   * The comparator strobed with the mode comparators at the end of each window, after 10 us with
+     the pump stopped, with fullq loaded only from that strobe and the divider removed. With a
+     window every 20 us and the battery ramped by 1 mV a window, the stop latched at 4.2295 V
+     after a reading at 4.2285 V at tt (4.2298 V quiet), and at 4.2335 V after 4.2325 V at ss_cold
+     (4.2351 V quiet), within 3 mV. pump_pm and pump_sm kept their figures (419.17 uA and codes
+     15 at tt, r3_sm_top_plate 0.369 V at ss_cold), and the controller current in pump_gates fell
+     from 18.54 to 16.59 uA. But the routed logic changed, and pump_gates at tt trimmed the
+     comparators to 16, 16 and 16 against 15, 15 and 15 in pump_pm, so gates_code_difference
+     failed (see "Trim decision at half a step").
 
 Measurement of small currents across a source resistor
    Cell input currents read from a few millivolts across 10 Ohm varied from 240 to 433 uA between
@@ -305,9 +329,9 @@ Time reversal in the co-simulation at ss_cold
 Stale charge-stop decision after the trim
    The charge-stop comparator holds its last calibration decision until its next strobe, up to 16
    clk later, and the stop latch reads it as soon as ready is high. In the logic bench stop was set
-   right after ready in 31 of 66 trims. Nothing pumps before the first window and the window clears
-   the stop, so the charger's sequence is unaffected, but the stop output must not be taken as a
-   charge stop before the first window has closed. It is left as it was.
+   right after ready in 31 of 66 trims. Nothing pumps before the first window and the window clears the stop, so the
+   sequence is unaffected. A fullq that loads only on the window's strobe removes it, and was
+   simulated with the window strobe of "Charge stop read on a plate edge"; it is not kept with it.
 
 Kit cells inside the analog schematics
    rcp_por (one inv_2) and rcp_sh (two inv_1) contain kit inverters. signoff gives a kit cell that
@@ -422,6 +446,34 @@ Margin of the charge stop in the pump benches
    stops the pump at 4.2 V, so the battery-current rows of those benches depend on the trim's last
    decision.
 
+Charge-stop trim over temperature
+   bench/r7_trim_temp.py trims the charge-stop comparator with the co-simulated logic at one end of
+   -40 to 85 C and bisects the threshold at the other with the code held, in two ngspice runs, since
+   a temperature change inside one run with the co-simulation either did not apply or left the
+   logic without ports. Over the three corners the threshold lies between 4.2085 and 4.2333 V, and
+   over 20 mismatch samples a set at each corner between 4.1921 and 4.2447 V (signoff sim, not in
+   CI), so one start-up trim holds. The step of the trim grows with absolute temperature (13.3 mV
+   at -40 C and 20.9 mV at 85 C at ff), so a code that cancels an offset at one end is off by a
+   share of it at the other. Without an XSPICE device ngspice keeps trtol 7, and the comparator's
+   latch then gave stale decisions a few millivolts from the trip, so the measuring run sets
+   trtol 1, as the co-simulated benches get. The divider taps start low after the supply comes up,
+   because the comparator inputs pull them down while vdd is absent, and need 20 to 50 us to
+   recover; the bench waits for them.
+
+Trim decision at half a step
+   At tt without mismatch each comparator's offset leaves 1.71 mV at code 15 and -2.04 mV at code
+   16, so the first decision of the search, at code 16, has about 2 mV of margin. In pump_gates it
+   went the other way whenever the routed logic changed: the window strobe above gave 16 for all
+   three comparators. Two more settling cycles before the first decision (800 ns after cal shorts
+   the inputs, in place of 200 ns) brought the lo and ld comparators back to 15 but left hi at
+   16, so the first decision is disturbed by more than settling. The settling cycles are not kept.
+   Without any change to the logic the same happens: pump_gates at tt gave 15, 15 and 15 in a
+   signoff sim of 838dd8f and 15, 16 and 15 in its clean-clone CI run, on the same routed netlist
+   and the same extracted cell, whose parasitic capacitors Magic had written in another order.
+   The first decision is thus left to numerical noise of about 2 mV in the whole-circuit deck
+   (5 ns maximum step), and gates_code_difference, which holds pump_gates and pump_pm to the same
+   codes, depends on it. Both codes trim the offset within a step.
+
 Strobe against its own clock edge
    The mode registers load through a kit clock gate whose enable is the strobe, and the strobe
    rises a clock-to-output delay after the clk edge that the gate must not pass. Only that delay
@@ -527,6 +579,28 @@ Planted capacitor fault outside the fit
    points was no longer linear in the overdrive, so the fit stopped with an error at tt and ff_hot
    and the fault gave no figure. Units of 20 um give 8.58, 7.86 and 9.28 kOhm at tt, ss_cold and
    ff_hot against the 7.5 kOhm of cell_resistance (signoff sim on the patched copy).
+
+Serial ceiling from a hand estimate
+   The model capped a chain of cells at C_FLY·(vsa - |Vtp|)·0.55, a fraction estimated by hand. The
+   four extracted cells forced to serial mode with vsa held (tt) show a ceiling that is a straight
+   line in vsa above a knee near 1.0 V, some 15% steeper than C_FLY per volt, and about 20% higher
+   into 2.75 V than into 4.2 V at the same vsa; serial-parallel mode into 2.75 V lies on the same
+   line at the same cell step vout - vin. The input loss of the serial modes does not follow the
+   parallel-mode fit (about 50 uA at vsa 1.1 V whatever the battery, against the 36 to 68 uA that
+   the parallel-mode C_TOP gives), and a cell inside a serial-parallel chain loses 57 mV, not
+   110 mV. The model bench now fits the ceiling (share, knee, and the knee's rise per volt of cell
+   step), the chain's resistance and drop and each mode's loss from four forced runs at the corner;
+   the model is within 2.4% of the forced pump at the conditions of pump_spm and pump_sm at every
+   corner, and within 1.8% of the whole circuit at Voc 1.3 V at tt (doc/design_review.rst, D6).
+   Stepping vsa upward left the chain's inner nodes 5 to 25% short of their levels after 3 us,
+   stepping it downward within 0.5% after 2 us, so the runs step down. At ss_cold the array holds
+   vsa at Voc 1.3 V inside the ceiling's soft knee, below the fitted points, where the straight
+   line gives 16 to 29% too much current; those points are not fitted.
+
+Forced parallel mode below the battery
+   Forced to parallel mode with 2·vsa below the battery (the ratio plot's fixed-mode curves), the
+   model took the top-plate loss across vbat - vsa at every edge, more than the array gave, and
+   vsa ran below ground. A top plate rises by vsa at most, and the loss now takes that.
 
 Drawn cell
 ----------

@@ -134,11 +134,13 @@ lappend rows pairs {
     {strap t1}
     {gap 2}
     {dnw open}
+    {xmpt1   nh 0.42 4 1 t1   pa    vin   vin}
     {xmdt1   nh 0.42 4 1 t1   hold  vin   vin}
     {xmn1    nh 5 0.5 4  t1   t2    vin   vin}
     {xmn2    nh 5 0.5 8  t2   t1    vin   vin}
     {xmn1    nh 5 0.5 4  t1   t2    vin   vin}
     {xmdt2   nh 0.42 4 1 t2   hold  vin   vin}
+    {xmpt2   nh 0.42 4 1 t2   pa    vin   vin}
     {dnw close}
     {gap 2}
     {strap t2}
@@ -146,7 +148,7 @@ lappend rows pairs {
     {xmp1    ph 5 0.5 12 t1   t2    vout  vout}
     {xmp2    ph 5 0.5 24 t2   t1    vout  vout}
     {xmp1    ph 5 0.5 12 t1   t2    vout  vout}
-} {t1 vout t2 vin hold vh}
+} {t1 vout t2 vin hold pa vh}
 
 # vertical spines {net side}, from the core outwards; every port but vout has one. Nets that swing
 # in antiphase (y1 and y2, z1 and z2, la and lab) stay apart, in the spines and in the tracks.

@@ -2,7 +2,10 @@
 
 module rcp_model;
 
-  // extracted at the corner by model/extract.py: R_CELL, V_DROP, C_DRIVE, C_TOP, V_TP
+  // extracted at the corner by model/extract.py: R_CELL, V_DROP, C_DRIVE and C_TOP from one cell in
+  // parallel mode; R_SER, V_DROP_SER, the serial ceiling (COMPLETED, V_ON, K_STEP) and the input loss of
+  // serial-parallel and serial mode (C_DRIVE_SPM, C_TOP_SPM, C_DRIVE_SM, C_TOP_SM) from the four-cell
+  // pump forced to those modes; V_TP only places those runs
   `include "rcp_model_params.svh"
 
   // array, as bench/array.inc
@@ -18,9 +21,6 @@ module rcp_model;
   localparam int N_CELLS = 4;
   localparam real F_CLOCK = 5e6;
   localparam real C_FLY = 1.0 / (2.0 * F_CLOCK * R_CELL);  // flying capacitance that R_CELL implies
-  // Share of a transfer that completes in serial mode, where the pair's gate drive is only vsa.
-  // A hand estimate from the serial-mode budget, not simulated here.
-  localparam real COMPLETED = 0.55;
 
   // controller, design ratios of div_array, div_battery and div_ref
   localparam real K_ARRAY = 0.16;       // vk = 0.8 * 0.2 * vsa
@@ -43,8 +43,9 @@ module rcp_model;
   localparam real T_STEP = 1e-9;
   localparam int STEPS_PER_EDGE = 100;  // half a clock period
 
-  // bench conditions
+  // bench conditions; +gain=2, 3 or 5 forces that mode in place of the comparators' choice
   real isc, voc, vbat_oc;
+  int forced_gain;
 
   // state
   real vsa, vbat, i_array, i_battery, vk_held;
@@ -79,7 +80,9 @@ module rcp_model;
 
   // chains of cells in series, each cell adding vsa: parallel 4 x 1, serial-parallel 2 x 2, serial 1 x 4
   task automatic set_mode(input bit mode_hi, input bit mode_lo);
-    if (mode_hi) begin
+    if (forced_gain != 0) begin
+      gain = forced_gain; chain = gain - 1; chains = N_CELLS / chain;
+    end else if (mode_hi) begin
       gain = 2; chain = 1; chains = 4;
     end else if (mode_lo) begin
       gain = 3; chain = 2; chains = 2;
@@ -90,24 +93,38 @@ module rcp_model;
 
   // output charge of one chain at one clock edge, from vsa just before the edge
   function automatic real chain_charge(real v, real vb);
-    real q, ceiling;
-    q = (gain * v - vb - chain * V_DROP) / (chain * R_CELL * 2.0 * F_CLOCK);
+    real q, ceiling, step_v;
+    if (chain == 1)
+      q = (gain * v - vb - V_DROP) / (R_CELL * 2.0 * F_CLOCK);
+    else
+      q = (gain * v - vb - chain * V_DROP_SER) / (chain * R_SER * 2.0 * F_CLOCK);
     if (q < 0.0) q = 0.0;
 
-    // serial ceiling: the pair's gate drive is vsa less |Vtp|
+    // serial ceiling: the pair's gate drive is vsa, so a transfer stops short once a top plate is near
+    // a threshold above vin; the knee rises with the cell step vout - vin
     if (chain > 1) begin
-      ceiling = C_FLY * (v - V_TP) * COMPLETED;
+      step_v = (vb - v) / chain;
+      ceiling = C_FLY * COMPLETED * (v - V_ON - K_STEP * step_v);
       if (ceiling < 0.0) ceiling = 0.0;
       if (q > ceiling) q = ceiling;
     end
     return q;
   endfunction
 
-  // input charge beyond gain times the output: drivers from vsa, top-plate swing vout - vin
+  // input charge beyond gain times the output: drivers from vsa, top-plate swing vout - vin, each mode
+  // with its own fit; a top plate rises by vsa at most, as where a forced mode cannot reach the battery
   function automatic real loss_charge(real v, real vb);
-    real swing;
+    real swing, c_drive_mode, c_top_mode;
     swing = (vb - v) / chain;
-    return N_CELLS * (C_DRIVE * v + C_TOP * swing) / 2.0;
+    if (swing > v) swing = v;
+    if (chain == 1) begin
+      c_drive_mode = C_DRIVE; c_top_mode = C_TOP;
+    end else if (chain == 2) begin
+      c_drive_mode = C_DRIVE_SPM; c_top_mode = C_TOP_SPM;
+    end else begin
+      c_drive_mode = C_DRIVE_SM; c_top_mode = C_TOP_SM;
+    end
+    return N_CELLS * (c_drive_mode * v + c_top_mode * swing) / 2.0;
   endfunction
 
   // cells whose flying capacitors hang on vsa between edges
@@ -135,6 +152,12 @@ module rcp_model;
   initial begin
     if (!$value$plusargs("isc=%f", isc) || !$value$plusargs("voc=%f", voc) || !$value$plusargs("vbat=%f", vbat_oc)) begin
       $display("error: rcp_model needs +isc=, +voc= and +vbat=");
+      $fatal(1);
+    end
+    if (!$value$plusargs("gain=%d", forced_gain))
+      forced_gain = 0;
+    else if (forced_gain != 2 && forced_gain != 3 && forced_gain != 5) begin
+      $display("error: +gain= takes 2, 3 or 5, not %0d", forced_gain);
       $fatal(1);
     end
 
@@ -205,6 +228,7 @@ module rcp_model;
       $fatal(1);
     end
     $display("mode_gain = %0d", gain);
+    $display("forced = %0d", forced_gain != 0);
     $display("pump_edges = %0d", edges);
     $display("ibat_ua = %.4f", 1e6 * q_battery / (T_TO - T_FROM));
     $display("iarray_ua = %.4f", 1e6 * q_array / (T_TO - T_FROM));

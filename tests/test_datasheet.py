@@ -21,6 +21,14 @@ def demo_run(folder, values="datasheet_values.csv"):
     shutil.copy(case(values), spec / "values.csv")
     shutil.copy(case("datasheet_table.md"), spec / "table.md")
     shutil.copy(case("whole_spm.txt"), spec / "pump_pm" / "tt" / "whole.txt")
+    shutil.copy(case("whole_pm_post.log"), spec / "pump_pm" / "tt" / "post.log")
+    return folder
+
+
+def demo_crossings(folder, log="whole_x13_post.log"):
+    place = folder / "spec" / "x_voc13_b275" / "tt"
+    place.mkdir(parents=True)
+    shutil.copy(case(log), place / "post.log")
     return folder
 
 
@@ -107,11 +115,76 @@ def test_records_failed_or_missing_fails(tmp_path):
         datasheet.read_records(str(path))
 
 
+def test_ratio_known_answer():
+    rows = datasheet.read_ratio(case("ratio_small.txt"))
+    assert len(rows) == 20
+    assert datasheet.panels(rows) == [(1.0, 4.2), (0.25, 2.75)]
+    forced = [row for row in rows if row["forced"] == 2 and row["isc_ma"] == 1.0]
+    assert [row["ibat_ua"] for row in forced] == [0.0, 301.7, 420.3]
+    chosen = [row for row in rows if row["forced"] == 0 and row["vbat_v"] == 2.75]
+    assert [int(row["mode_gain"]) for row in chosen] == [5, 2]
+    assert chosen[0]["ratio"] == pytest.approx(0.378)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("isc_ma vbat_v", "isc vbat_v"), "header"),
+    (lambda text: text + "1 4.2 1.68 0.320 3 5 70.3 331.2 1.01 50.1\n", "forced"),
+    (lambda text: text.replace("1 4.2 2.94 0.560 0 3 181.5", "1 4.2 2.94 0.660 0 3 181.5"), "Voc / Vbat"),
+    (lambda text: text.replace("1 4.2 2.94 0.560 0 3 181.5", "1 4.2 2.94 0.560 0 4 181.5"), "gain 4"),
+    (lambda text: text.replace("1 4.2 2.94 0.560 0 3 181.5", "1 4.2 2.94 0.560 0 3 nan"), "not finite"),
+    (lambda text: text.replace("1 4.2 2.94 0.560 0 3 181.5", "1 4.2 2.94 0.560 0 3 18x1.5"), "unparsed"),
+    (lambda text: text.replace("1 4.2 2.94 0.560 0 3 181.5 776 1.76 70.2", "1 4.2 2.94 0.560 0 failed: vvp exited with 1"), "failed"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("0.25 2.75 1.3 0.378 3 ")
+                            and not line.startswith("0.25 2.75 2.5 0.727 3 ")) + "\n", "gain 3 forced"),
+])
+def test_ratio_garbled_fails(tmp_path, change, message):
+    path = tmp_path / "ratio.txt"
+    path.write_text(change(open(case("ratio_small.txt")).read()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_ratio(str(path))
+
+
+def test_whole_points(tmp_path):
+    run = demo_run(tmp_path / "run")
+    config = datasheet.read_config(case("datasheet_demo.toml"))
+    points = datasheet.whole_points(config, str(run), str(tmp_path / "absent"))
+    assert [point["bench"] for point in points] == ["pump_pm"]
+    assert points[0]["ratio"] == pytest.approx(0.8 * 3.94 / 4.2)
+    assert (points[0]["isc_ma"], points[0]["vbat_v"], points[0]["ibat_ua"], points[0]["eff_pct"]) == (1.0, 4.2, 418.1, 76.02)
+
+    # a crossing that was run joins, on its own deck's conditions
+    crossings = demo_crossings(tmp_path / "crossings")
+    points = datasheet.whole_points(config, str(run), str(crossings))
+    crossing = points[-1]
+    assert crossing["bench"] == "x_voc13_b275" and crossing["mode_gain"] == 5
+    assert (crossing["isc_ma"], crossing["voc_v"], crossing["vbat_v"]) == (0.25, 1.3, 2.75)
+
+
+def test_whole_points_garbled_or_missing_fails(tmp_path):
+    run = demo_run(tmp_path / "run")
+    config = datasheet.read_config(case("datasheet_demo.toml"))
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.whole_points(config, str(run), str(demo_crossings(tmp_path / "crossings", "whole_garbled_post.log")))
+    (run / "datasheet_demo" / "spec" / "pump_pm" / "tt" / "post.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.whole_points(config, str(run), str(tmp_path / "absent"))
+    assert datasheet.whole_points(config, str(run), str(tmp_path / "absent"), partial=True) == []
+
+
+def test_ratio_plot_point_off_its_panels_fails(tmp_path):
+    rows = datasheet.read_ratio(case("ratio_small.txt"))
+    point = {"bench": "x", "isc_ma": 0.5, "vbat_v": 4.2, "voc_v": 2.94, "ratio": 0.56, "mode_gain": 3,
+             "ibat_ua": 133.8, "eff_pct": 70.0}
+    with pytest.raises(datasheet.DatasheetError, match="no panel"):
+        datasheet.plot_ratio(str(tmp_path / "ratio.png"), rows, [point], "test")
+
+
 def test_generator_writes_rows_and_plots(tmp_path):
     pytest.importorskip("matplotlib")
     run = demo_run(tmp_path / "run")
     out = tmp_path / "doc"
     status = datasheet.main(["datasheet.py", str(run), "--records", case("records_small.txt"),
+                             "--ratio", case("ratio_small.txt"), "--crossings", str(demo_crossings(tmp_path / "crossings")),
                              "--config", case("datasheet_demo.toml"), "--pending", case("datasheet_pending"),
                              "--out", str(out)])
     assert status == 0
@@ -125,7 +198,18 @@ def test_generator_writes_rows_and_plots(tmp_path):
 def test_generator_without_records_fails(tmp_path, capsys):
     run = demo_run(tmp_path / "run")
     status = datasheet.main(["datasheet.py", str(run), "--records", str(tmp_path / "absent.txt"),
-                             "--config", case("datasheet_demo.toml"), "--out", str(tmp_path / "doc")])
+                             "--ratio", case("ratio_small.txt"), "--config", case("datasheet_demo.toml"),
+                             "--out", str(tmp_path / "doc")])
+    assert status == 1
+    assert "absent.txt" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+def test_generator_without_ratio_table_fails(tmp_path, capsys):
+    run = demo_run(tmp_path / "run")
+    status = datasheet.main(["datasheet.py", str(run), "--records", case("records_small.txt"),
+                             "--ratio", str(tmp_path / "absent.txt"), "--config", case("datasheet_demo.toml"),
+                             "--out", str(tmp_path / "doc")])
     assert status == 1
     assert "absent.txt" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()

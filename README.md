@@ -34,7 +34,7 @@ self-reconfiguration for small-scale solar energy harvesting" (IEICE Electronics
 
 ## Results
 
-Figures from `signoff run signoff/isslightpump.toml` in the clean-clone `.ci/run` of commit 75494f7, at
+Figures from `signoff run signoff/isslightpump.toml` in a clean-clone `.ci/run` of commit 838dd8f, at
 tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 85 C). The doubler cells are the
 drawn rcp_cell in the project's own Magic extraction with its fingers merged (extracted); the rest of
 the circuit is schematic, with the sequencing logic co-simulated from its RTL, except in pump_gates,
@@ -42,32 +42,37 @@ which runs its routed netlist of kit cells. Mismatch rows are 20 samples with fi
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| battery current at ratio 0.75, Isc 1 mA, into 4.2 V | 419.7 uA | 423.6 uA | 415.5 uA | at least 300 uA | pump_pm |
-| battery current at ratio 0.56, Isc 0.5 mA | 133.8 uA | 133.1 uA | 132.2 uA | at least 100 uA | pump_spm |
-| battery current at ratio 0.32, Isc 0.25 mA | 39.2 uA | 38.9 uA | 38.2 uA | at least 30 uA | pump_sm |
+| battery current at ratio 0.75, Isc 1 mA, into 4.2 V | 419.2 uA | 423.1 uA | 414.9 uA | at least 300 uA | pump_pm |
+| battery current at ratio 0.56, Isc 0.5 mA | 133.6 uA | 133.0 uA | 132.0 uA | at least 100 uA | pump_spm |
+| battery current at ratio 0.32, Isc 0.25 mA | 39.2 uA | 38.8 uA | 38.2 uA | at least 30 uA | pump_sm |
 | mode chosen at ratios 0.75, 0.56, 0.32 (gain) | 2, 3, 5 | 2, 3, 5 | 2, 3, 5 | 2, 3, 5 | pump_pm, pump_spm, pump_sm |
 | controller current, logic on transistors | 18.5 uA | | | at most 20 uA at tt | pump_gates |
-| battery current and trim codes, logic on transistors | 418.7 uA, 15 15 15 | | | within 1% of pump_pm, same codes | pump_gates |
-| pump efficiency at ratio 0.75 | 76.0% | 77.7% | 74.2% | | pump_pm |
+| battery current and trim codes, logic on transistors | 418.1 uA, 15 15 15 | | | within 1% of pump_pm, same codes | pump_gates |
+| pump efficiency at ratio 0.75 | 75.9% | 77.6% | 74.1% | | pump_pm |
 | edges of decided and of each mode register, every pump run | 1 | 1 | 1 | at most 1 | pump_* |
-| current into the IP in the window, largest 50 ns average (pm, spm, sm) | 0.01, 0.03, 0.03 uA | 0.002, 0.013, 0.013 uA | 0.02, 0.09, 0.08 uA | at most 10 uA | pump_* |
+| current into the IP in the window, largest 50 ns average (pm, spm, sm) | 0.008, 0.034, 0.034 uA | 0.002, 0.014, 0.013 uA | 0.021, 0.082, 0.082 uA | at most 10 uA | pump_* |
 | largest top-plate excursion above vout, four cells (pm, spm, sm) | 0.11, 0.09, 0.21 V | 0.10, 0.10, 0.37 V | 0.12, 0.09, 0.10 V | at most 0.4 V | pump_pm, pump_spm, pump_sm |
 | the same with the logic on transistors (pm) | 0.12 V | | | at most 0.4 V | pump_gates |
 | charge-stop threshold | 4.230 V | 4.235 V | 4.230 V | 4.15 to 4.25 V | charge_stop |
 | charge-stop threshold with vbsns open on the internal pull-up | 4.235 V | 4.236 V | 4.235 V | 4.15 to 4.25 V | r9_open_sense |
 | bias settled and reset released after the supply ramp | 2.6 us | 3.1 us | 2.1 us | at most 10 us | startup |
-| battery current with vdd absent, largest | 0.03 uA | 0.01 uA | 0.35 uA | at most 1 uA | dr1_novdd |
-| lowest top plate or vin after a 10 us loss of vdd, one cell | -0.20 V | -0.17 V | -0.27 V | at least -0.3 V | r4_brownout |
-| model against transistors, battery current at ratio 0.75 | 0.08% | 0.16% | 0.08% | at most 15% | model |
-| efficiency at ratio 0.75 (model) | 76.7% | 78.5% | 74.9% | at least 50% (stretch) | model |
-| output resistance of one drawn cell, fitted | 4.09 kOhm | 3.71 kOhm | 4.52 kOhm | at most 7.5 kOhm | model |
-| charge drawn back from the battery pin per period, one cell | 1.39 pC | 0.93 pC | 1.53 pC | at most 1 pC (pending) | cell_pm |
+| battery current with vdd absent, largest | 0.03 uA | 0.01 uA | 0.34 uA | at most 1 uA | dr1_novdd |
+| lowest top plate or vin after a 10 us loss of vdd, one cell | -0.16 V | -0.12 V | -0.21 V | at least -0.3 V | r4_brownout |
+| model against transistors, battery current at ratio 0.75 | 0.08% | 0.16% | 0.04% | at most 15% | model |
+| model against transistors in serial-parallel and serial mode, rows' conditions | 0.8%, -1.5% | 1.4%, -2.4% | -0.7%, -2.1% | printed | model |
+| efficiency at ratio 0.75 (model) | 76.7% | 78.4% | 74.8% | at least 50% (stretch) | model |
+| output resistance of one drawn cell, fitted | 4.09 kOhm | 3.70 kOhm | 4.51 kOhm | at most 7.5 kOhm | model |
+| charge drawn back from the battery pin per period, one cell | 1.49 pC | 0.91 pC | 1.49 pC | at most 1 pC (pending) | cell_pm |
 | top-plate excursion above vout and below vin, one cell | 0.11, 0.09 V | 0.12, 0.09 V | 0.11, 0.09 V | at most 0.4 V | cell_pm |
-| forward bias at the first edges of a burst, one cell at Voc 4.0 V into 4.2 V: pairs, switch wells, rail selector | 1.12, 0.39, 0.68 V | 1.18, 0.58, 0.90 V | 1.04, 0.37, 0.45 V | at most 0.3 V (pending) | sr1_burst |
-| forward bias of any junction of the four cells in the first window at Voc 4.0 V into 2.75 V | 0.37 V | 0.03 V | 0.21 V | at most 0.3 V (pending) | r2_window |
+| forward bias at the first edges of a burst, one cell at Voc 4.0 V into 4.2 V: pairs, switch wells, rail selector | 1.12, 0.45, 0.75 V | 1.19, 0.59, 0.94 V | 1.04, 0.37, 0.57 V | at most 0.3 V (pending) | sr1_burst |
+| forward bias of any junction of the four cells in the first window at Voc 4.0 V into 2.75 V | 0.0001 V | 0.020 V | 0.0003 V | at most 0.3 V | r2_window |
+| top plates above vout, pump alone in serial mode at Voc 1.3 V into 2.75 V | 0.43 V | 0.64 V | 0.29 V | at most 0.4 V (pending) | r3_serial |
+| charge-stop threshold trimmed at -40 C and used at 85 C, and the reverse | 4.229, 4.229 V | 4.230, 4.233 V | 4.209, 4.226 V | 4.15 to 4.25 V | r7_cold_trim_hot, r7_hot_trim_cold |
+| comparator tail unit against the reference branch of rcp_bias | 0.6% | 1.4% | 0.2% | at most 3% | bias_unit |
+| largest node excursion beyond the rails in the initial solution, every short bench | 0 V | 0 V | 0 V | at most 0.3 V | start_* |
 
 The drawn cell passes DRC and LVS in `signoff run signoff/rcp_cell.toml` (SIGNOFF PASS), and covers
-69,294 um2. The logic passes its self-checking testbench (7,198 checks, no failure) and its reset
+69,470 um2. The logic passes its self-checking testbench (7,198 checks, no failure) and its reset
 test, and its OpenROAD flow routes 196 cells with no violation and positive slack at the slow and
 fast corners after a 5% derate at a 200 ns clock.
 
@@ -78,18 +83,19 @@ time on the 8 cores:
 
 | bench | time each | runs in CI |
 |---|---|---|
-| pump_pm, pump_spm, pump_sm | 23 to 30 min | 9 |
-| pump_gates | 55 min | 1 |
+| pump_pm, pump_spm, pump_sm | 21 to 23 min (pump_pm) | 9 |
+| pump_gates | 51 min | 1 |
 | r2_window | 4.5 to 5 min | 3 |
 | charge_stop, r9_open_sense | 1.5 to 4 min | 23 and 3, and 3 under the planted divider fault |
 | offset | 3.5 to 4 min | 20 |
-| model (cell fit, four-cell pump, model) | about 1 min | 3, and 3 under the planted capacitor fault |
-| cell_pm, r4_brownout | about 1 min | 3 each, and 3 of cell_pm on the drawn cell alone |
+| model (cell fit, four-cell pump forced to each mode, model) | about 3 min | 3, and 3 under the planted capacitor fault |
+| cell_pm, r4_brownout, r3_serial | about 1 min | 3 each, and 3 of cell_pm on the drawn cell alone |
+| r7_cold_trim_hot, r7_hot_trim_cold (two ngspice runs each) | 2 to 4 min | 3 each |
 | sr1_burst | 35 to 40 s | 3 |
-| startup, dr1_novdd, sh_loop | 1 to 30 s | 3 each |
+| startup, dr1_novdd, sh_loop, bias_unit | 1 to 30 s | 3 each |
 | logic testbenches, OpenROAD flow | under 1 s, about 3 min | 1 each, and the flow once more in make all |
 
-That `.ci/run` took 59 minutes of wall time and 322 CPU-minutes, against the 150 CPU-minutes and
+That `.ci/run` took 58 minutes of wall time and 321 CPU-minutes, against the 150 CPU-minutes and
 30 minutes that the project aims at (signoff/pending).
 
 ## Use
@@ -112,8 +118,9 @@ windows at low Isc, the four cells forced to serial mode, a loss of vdd for 10 u
 benches at every corner at the tolerances that ngspice sets and at trial tolerances and compares every
 figure, `make charge-stop-runs` runs the whole circuit with the battery at and above the
 charge stop, `make model-records` runs the real-number model over the array, light and battery
-ranges on parameters fitted at tt, `make datasheet` makes the datasheet's table and plots from a finished
-signoff run, and `make crossings` runs the block benches at the crossings of the ranges and the
+ranges on parameters fitted at tt, with each mode forced for the ratio plot, and compares it with the
+whole circuit at Voc 1.3 V, `make datasheet` makes the datasheet's table and plots from a finished
+signoff run, the model records and, where they were run, the whole-circuit crossings, and `make crossings` runs the block benches at the crossings of the ranges and the
 whole circuit at the ends of the array and battery ranges. Their figures are kept in
 doc/design_review.rst.
 
