@@ -2,6 +2,9 @@
 set -euo pipefail
 
 root=$(pwd)
+# the flow scripts of the machine, where the environment does not name them
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[[ -f "$FLOW_HOME/Makefile" ]] || { echo "no OpenROAD flow scripts in $FLOW_HOME" >&2; exit 1; }
 work=$root/build/flow
 results=$work/results/sky130hd/rcp_logic/base
 logs=$work/logs/sky130hd/rcp_logic/base
