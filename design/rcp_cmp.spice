@@ -66,8 +66,15 @@ xmv4 s4 pbias m4 vdd sky130_fd_pr__pfet_01v8 w=8.64 l=20 nf=16 ad=2.506 as=2.506
 xmsw4n dn c4b s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsw4p dp c4 s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* centring unit: the five bits steer 31 units, so without it the comparator with no offset
+* balances half-way between codes 15 and 16, and the first decision of the search is a tie
+* (doc/notes.rst, "Trim decision at half a step"); with it the balance lies at code 16
+xmuz mz pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ one unit, as xmu0
+xmvz dp pbias mz vdd sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+
 * half step during trim
-* one more unit on dp while cal is high, so that the search leaves at most half a step
+* one more unit on dp while cal is high, so that the search leaves at most half a step and its
+* decisions at codes 16 and 17 each have half a step of margin at no offset
 xmuc mc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 xmvc sc pbias mc vdd sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 xmswcp dp calb sc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -392,8 +392,8 @@ model_error_sm_pct), and ``make model-records`` its error at Voc 1.3 V against t
 
 The model's three comparators are instances of model/rcp_cmp_model.sv: a latched decision on each
 rising clock edge from the signal, an input-referred offset and the five-bit trim (3.75 mV a code,
-half a step more under cal), 30 ns after the edge, and random when the code or cal changed less
-than 60 ns before it. In rcp_model each carries an offset of half a step that code 15 cancels; the
+centred on code 16, half a step more under cal), 30 ns after the edge, and random when the code or cal changed less
+than 60 ns before it. In rcp_model each has no offset and keeps code 16, where the DAC balances; the
 logic's self-checking bench (tests/logic/tb_rcp_logic.sv) drives rcp_logic with the same three
 instances at the offsets of its cases.
 

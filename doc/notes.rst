@@ -461,18 +461,25 @@ Charge-stop trim over temperature
    recover; the bench waits for them.
 
 Trim decision at half a step
-   At tt without mismatch each comparator's offset leaves 1.71 mV at code 15 and -2.04 mV at code
-   16, so the first decision of the search, at code 16, has about 2 mV of margin. In pump_gates it
-   went the other way whenever the routed logic changed: the window strobe above gave 16 for all
-   three comparators. Two more settling cycles before the first decision (800 ns after cal shorts
-   the inputs, in place of 200 ns) brought the lo and ld comparators back to 15 but left hi at
-   16, so the first decision is disturbed by more than settling. The settling cycles are not kept.
-   Without any change to the logic the same happens: pump_gates at tt gave 15, 15 and 15 in a
-   signoff sim of 838dd8f and 15, 16 and 15 in its clean-clone CI run, on the same routed netlist
-   and the same extracted cell, whose parasitic capacitors Magic had written in another order.
-   The first decision is thus left to numerical noise of about 2 mV in the whole-circuit deck
-   (5 ns maximum step), and gates_code_difference, which holds pump_gates and pump_pm to the same
-   codes, depends on it. Both codes trim the offset within a step.
+   The five trim bits steer 31 DAC units between dp and dn, so a comparator without offset balanced
+   half-way between codes 15 and 16, and the half-step unit under cal put the first decision of
+   the search, at code 16, on that balance. In pump_pm at tt the first stage read 0.05 to 0.10 mV
+   across dp and dn at that decision for each comparator (0.01 of a step; 12.2 mV a step), against
+   0.8 V before cal, so the preamp had settled and the decision was a tie: pump_gates gave 15, 15
+   and 15 in one run and 15, 16 and 15 in another on the same routed netlist, whose extracted
+   parasitics Magic had written in another order, a strobe moved to the window end gave 16 for all
+   three, and trtol 7 or a larger charge tolerance moved the ld code and so the charge stop between
+   4.2202 and 4.2294 V. Two more settling cycles before the first decision (800 ns in place of
+   200 ns) did not help, since nothing was left to settle. The figures of 1.71 and -2.04 mV given
+   before for codes 15 and 16 were the residuals in operation, not the margin of the decision.
+   Fix: one fixed DAC unit on dp (xmuz, xmvz in design/rcp_cmp.spice) puts the balance at code 16,
+   so the search decides at codes 16 and 17 with half a step on either side. In the whole circuit
+   through its trim (pump_pm's deck to 5.5 us, tt) dp - dn read 4.3 to 8.1 mV at code 16 and -5.7
+   to -7.5 mV at code 17, and the codes came out 16, 16 and 16. The charge stop moved from
+   4.2298 to 4.2195 V at tt (charge_stop, schematic, no mismatch), the 4.22 V that div_ref was
+   sized for with the code forced to its ideal value. The range the codes cover is now -58.1 to
+   61.9 mV in place of -58.1 to 58.1 mV around zero, and each comparator draws one unit more
+   (about 15 nA).
 
 Strobe against its own clock edge
    The mode registers load through a kit clock gate whose enable is the strobe, and the strobe

@@ -6,7 +6,8 @@
 // comparator's offset and the trim, is positive; the output follows the edge by the decision delay
 // and holds until the next edge, as the set-reset latch behind the StrongARM does. Under cal both
 // inputs of the preamp see the reference side, so the signal drops out, and one more DAC unit on dp
-// moves the trip by half a step, so that the search leaves at most half a step. A code or cal change
+// moves the trip by half a step, so that the search leaves at most half a step. A fixed centring
+// unit puts the balance of a comparator without offset at code 16. A code or cal change
 // less than the settling time before an edge leaves that decision random, as a preamp that has not
 // settled.
 module rcp_cmp_model #(
@@ -28,9 +29,9 @@ module rcp_cmp_model #(
 
   initial out = 1'b0;
 
-  // trim as seen at the input: centred between codes 15 and 16, less the half step under cal
+  // trim as seen at the input: centred on code 16, less the half step under cal
   function automatic real trim_mv(input logic [4:0] trim_code, input logic calibrating);
-    trim_mv = ($itor(trim_code) - 15.5) * STEP_MV - (calibrating ? STEP_MV / 2.0 : 0.0);
+    trim_mv = ($itor(trim_code) - 16.0) * STEP_MV - (calibrating ? STEP_MV / 2.0 : 0.0);
   endfunction
 
   // icarus 13 returns 1 from $isunknown of a concatenation or a function call

@@ -28,8 +28,8 @@ module rcp_model;
   localparam real K_LO = 0.088;         // t44 = 0.2 * 0.44 * vbsns
   localparam real K_STOP = 0.2;         // tld = 0.2 * vbsns
   localparam real V_TREF = 0.844;       // tref, 0.2 times the centred 4.22 V stop
-  localparam logic [4:0] CMP_CODE = 5'd15;  // trim code of each comparator: the charge-stop code at tt (charge_stop)
-  localparam real CMP_OFFSET_MV = 1.875;  // an offset of half a step, which that code cancels
+  localparam logic [4:0] CMP_CODE = 5'd16;  // trim code of each comparator: the charge-stop code at tt (charge_stop)
+  localparam real CMP_OFFSET_MV = 0.0;    // no offset without mismatch, which that code leaves as it is
   localparam int LD_DIVIDE = 16;        // rcp_logic strobes the charge stop on one rising clk in 16
 
   // sequence of the whole-circuit benches

@@ -4,6 +4,7 @@ module tb_rcp_logic;
 
   localparam real period_ns = 200.0;
   localparam real residual_limit_mv = 2.0;
+  localparam real range_mid_mv = 1.875;  // middle of the offsets that codes 0 to 31 cancel (model/rcp_cmp_model.sv)
   localparam real signal_range_mv = 100.0;
 
   // five steps of two cycles under cal, after two synchroniser cycles and a start cycle
@@ -564,17 +565,20 @@ module tb_rcp_logic;
 
     run_trim("zero", 0.0, 0.0, 0.0);
     run_trim("small", 0.9, -0.9, 1.9);
-    run_trim("near ends", 59.8, -59.8, 57.9);
-    run_trim("near ends swapped", -59.8, 59.8, -57.9);
-    run_trim("range ends", 59.99, -59.99, 0.4);
+    // the DAC covers offsets from -58.125 to 61.875 mV within half a step, centred on range_mid_mv
+    run_trim("near ends", range_mid_mv + 59.8, range_mid_mv - 59.8, range_mid_mv + 57.9);
+    run_trim("near ends swapped", range_mid_mv - 59.8, range_mid_mv + 59.8, range_mid_mv - 57.9);
+    run_trim("range ends", range_mid_mv + 59.99, range_mid_mv - 59.99, range_mid_mv + 0.4);
     run_trim("rising", -41.3, 2.2, 38.6);
     run_trim("falling", 38.6, 2.2, -41.3);
-    run_trim("step edges", 3.75, -3.75, 1.875);
-    run_trim("mid steps", -1.875, 20.625, -28.125);
+    // decisions at step edges fall on a tie of the model; code 16 cancels zero offset, a mid step
+    run_trim("step edges", range_mid_mv + 3.75, range_mid_mv - 3.75, range_mid_mv + 1.875);
+    run_trim("mid steps", range_mid_mv - 1.875, range_mid_mv + 20.625, range_mid_mv - 28.125);
 
     for (int k = 0; k <= 48; k++) begin
-      sweep_mv = -59.9 + 2.4958 * k;
-      run_trim($sformatf("sweep %0d", k), sweep_mv, 0.4 - 0.985 * sweep_mv, 59.9 - 2.4958 * ((k * 19) % 49));
+      sweep_mv = range_mid_mv - 59.9 + 2.4958 * k;
+      run_trim($sformatf("sweep %0d", k), sweep_mv, range_mid_mv + 0.4 - 0.985 * (sweep_mv - range_mid_mv),
+               range_mid_mv + 59.9 - 2.4958 * ((k * 19) % 49));
     end
 
     run_restart("restart at 1", 1, 47.2, -13.1, 5.5);
