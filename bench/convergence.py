@@ -1,5 +1,5 @@
-"""Compares the figures of two signoff sim runs of the same benches, one at the tolerances that
-ngspice sets and one at trial tolerances, for the convergence record (make convergence)."""
+"""Compares the figures of two signoff sim runs of the same benches, one at reference tolerances and
+one at the tolerances that the decks run at, for the convergence record (make convergence)."""
 import argparse
 import os
 import re
@@ -111,14 +111,14 @@ def run_folder(folder, bench, corner):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("reference", help="signoff sim output folder at the tolerances that ngspice sets")
-    parser.add_argument("candidate", help="signoff sim output folder at the trial tolerances")
+    parser.add_argument("reference", help="signoff sim output folder at the reference tolerances")
+    parser.add_argument("candidate", help="signoff sim output folder at the tolerances that the decks run at")
     parser.add_argument("--benches", required=True, help="BENCH:KIND pairs, KIND the measurement that its post runs")
     parser.add_argument("--corners", required=True)
     arguments = parser.parse_args(argv[1:])
 
     status = 0
-    print("| bench | corner | ngspice s, default | ngspice s, trial | largest difference | disagreeing |")
+    print("| bench | corner | ngspice s, reference | ngspice s, decks | largest difference | disagreeing |")
     print("|---|---|---|---|---|---|")
     for pair in arguments.benches.split(","):
         bench, _, kind = pair.partition(":")

@@ -410,6 +410,72 @@ def brownout(table, supply):
     return {"low_v": lowest} | junction_figures(forward_bias(table, start, stop))
 
 
+def crossings(time, value, supply, rising):
+    """Instants at which a 1.8 V signal crosses half the supply, rising or falling, each counted
+    once the level has gone on to 80% or 20%, the hysteresis of count_edges."""
+    half = 0.5 * supply
+    instants = []
+    high = value[0] > half
+    candidate = None
+    for index in range(1, len(value)):
+        v0, v1 = value[index - 1], value[index]
+        if (v0 <= half < v1) or (v0 >= half > v1):
+            if (v1 > v0) == rising:
+                t0, t1 = time[index - 1], time[index]
+                candidate = float(t0 + (half - v0) * (t1 - t0) / (v1 - v0))
+        if not high and v1 > 0.8 * supply:
+            high = True
+            if rising:
+                instants.append(candidate)
+        elif high and v1 < 0.2 * supply:
+            high = False
+            if not rising:
+                instants.append(candidate)
+    return instants
+
+
+# A stop that rises later than this after a window closes was set while the pump ran.
+RAMP_READ = 1e-6
+
+
+def stop_ramp(table, supply):
+    """Charge stop with the battery raised in steps while pumping (bench/d5_ramp.sp): the battery
+    at the end of the first window whose reading sets the stop, at the end of the window before it,
+    the stops set while the pump ran, and whether the pump ran half-way through the interval
+    before the window that set it."""
+    time = column(table, "time")
+    smp = column(table, "v(smp)")
+    ends = crossings(time, smp, supply, rising=False)
+    opens = crossings(time, smp, supply, rising=True)
+    rises = crossings(time, column(table, "v(q_stop)"), supply, rising=True)
+    battery = column(table, "v(batoc)")
+    decided = column(table, "v(decided)")
+    if len(ends) < 2:
+        raise MeasureError(f"{len(ends)} windows closed, at least two needed")
+    read, pumping = [], 0
+    for rise in rises:
+        before = [end for end in ends if end <= rise]
+        if before and rise - before[-1] <= RAMP_READ:
+            read.append(before[-1])
+        else:
+            pumping += 1
+    if not read:
+        raise MeasureError("no window reading set the stop")
+    first = ends.index(read[0])
+    if first == 0:
+        raise MeasureError("the stop was set at the first window: the ramp starts above the threshold")
+    opened = [instant for instant in opens if ends[first - 1] < instant < ends[first]]
+    if not opened:
+        raise MeasureError("no window opened between the last two readings")
+    between = 0.5 * (ends[first - 1] + opened[0])
+    return {
+        "vstop_v": float(np.interp(ends[first], time, battery)),
+        "vbelow_v": float(np.interp(ends[first - 1], time, battery)),
+        "pumping_stop_edges": pumping,
+        "pumped_before": logic_level(time, decided, between, supply),
+    }
+
+
 KINDS = {
     "whole": ("whole.txt", whole_circuit),
     "stop": ("whole.txt", charge_stop_run),
@@ -417,6 +483,7 @@ KINDS = {
     "twowin": ("twowin.txt", two_windows),
     "window": ("window.txt", one_window),
     "brownout": ("brownout.txt", brownout),
+    "ramp": ("ramp.txt", stop_ramp),
 }
 
 

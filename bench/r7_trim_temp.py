@@ -25,12 +25,16 @@ thresholds within 2.4 mV, against a spread of 8 mV (sigma) between samples.
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CIRCUIT = os.path.join(ROOT, "bench", "r7_circuit.inc")
 TRIM_LOGIC = os.path.join(ROOT, "build", "trim", "rcp_trim.vvp")
+# ngspice lowers the case of the d_cosim arguments, so the logic is copied into the run's folder
+# and named there, where ngspice runs, by a lower-case relative path
+LOGIC_COPY = "trimlogic.vvp"
 BITS = (4, 3, 2, 1, 0)
 
 
@@ -199,7 +203,7 @@ rusage totalcputime
 
 def trim_deck(header, netlist, temp):
     bit_lines = "\n".join(f"let b{bit} = c{bit}[n] gt 0.9\necho \"code_bit{bit} = $&b{bit}\"" for bit in BITS)
-    return TRIM_DECK.format(header=header, netlist=netlist, circuit=CIRCUIT, logic=TRIM_LOGIC, temp=temp,
+    return TRIM_DECK.format(header=header, netlist=netlist, circuit=CIRCUIT, logic=f"./{LOGIC_COPY}", temp=temp,
                             bit_lines=bit_lines)
 
 
@@ -294,6 +298,11 @@ def main(argv):
         print(f"r7 bench: {missing} is not set; run it under signoff", file=sys.stderr)
         return 2
 
+    try:
+        shutil.copyfile(TRIM_LOGIC, os.path.join(folder, LOGIC_COPY))
+    except OSError as error:
+        print(f"r7 bench: cannot copy the trim logic: {error}", file=sys.stderr)
+        return 1
     try:
         text = run_ngspice(trim_deck(header, netlist, f"{trim_temp:g}"), folder, "trim", trim_temp)
         bits, ready_us = read_trim(text)

@@ -4,8 +4,17 @@
 vvdd vdd_src 0 pwl(0 0 0.2u 0 1.2u {vdd} {vdd_off} {vdd} {vdd_off+10n} 0 {vdd_on} 0 {vdd_on+1u} {vdd})
 rvdd vdd_src vdd 1
 
-* battery: open-circuit voltage behind 1 Ohm, 100 nF at the pin, Kelvin sense
-vbatoc batoc 0 {vbat_v}
+* battery: open-circuit voltage behind 1 Ohm, 100 nF at the pin, Kelvin sense. A deck that sets
+* ramp_t0, ramp_period and ramp_dv after this file raises it by ramp_dv seven times, in 100 ns, at
+* ramp_t0 and every ramp_period after (bench/d5_ramp.sp); by default the steps lie past every run.
+.param ramp_t0=1 ramp_period=1 ramp_dv=0
+vbatoc batoc 0 pwl(0 {vbat_v} {ramp_t0} {vbat_v} {ramp_t0+100n} {vbat_v+ramp_dv}
++ {ramp_t0+ramp_period} {vbat_v+ramp_dv} {ramp_t0+ramp_period+100n} {vbat_v+2*ramp_dv}
++ {ramp_t0+2*ramp_period} {vbat_v+2*ramp_dv} {ramp_t0+2*ramp_period+100n} {vbat_v+3*ramp_dv}
++ {ramp_t0+3*ramp_period} {vbat_v+3*ramp_dv} {ramp_t0+3*ramp_period+100n} {vbat_v+4*ramp_dv}
++ {ramp_t0+4*ramp_period} {vbat_v+4*ramp_dv} {ramp_t0+4*ramp_period+100n} {vbat_v+5*ramp_dv}
++ {ramp_t0+5*ramp_period} {vbat_v+5*ramp_dv} {ramp_t0+5*ramp_period+100n} {vbat_v+6*ramp_dv}
++ {ramp_t0+6*ramp_period} {vbat_v+6*ramp_dv} {ramp_t0+6*ramp_period+100n} {vbat_v+7*ramp_dv})
 rbat vbat batoc 1
 cbat vbat 0 100n
 vsense vbat vbsns 0

@@ -282,7 +282,7 @@ charge stop.
      - strobe, mode registers, decided, switches take the new mode
    * - pumping
      - to 46 us
-     - clock released, charge-stop comparator strobed every 3.2 us
+     - clock released, comparators idle until the next window
 
 .. figure:: datasheet_sequence.png
 
@@ -295,14 +295,17 @@ Charge stop
 
 The charge-stop comparator compares tld = 0.2·vbsns with tref. Its threshold is centred at 4.220 V
 with the trim code at its ideal value, to leave room for mismatch inside the limit. After the trim
-it is strobed on one rising clk edge in 16 (3.2 us). Its output full is taken on the falling edge
-and, once ready, sets the stop latch in rcp_logic. The stop parks the pump clock and clears decided
+it is strobed with the mode comparators at the end of each window, while the pump is stopped, and
+its output, read one clk later, sets the stop latch in rcp_logic. The stop parks the pump clock and clears decided
 one clk later, so every switch turns off by the same path as at a window, and it lasts until the
 next window clears it. The pump therefore stops at most once a window, and the hysteresis of the
 stop is in time (one window period) rather than in voltage: after each window the comparator is
 read again, and the pump restarts only if the battery has fallen below the threshold. The pin
-full is the comparator's output, ahead of the latch. While the pump runs the strobe falls on a plate edge, and the stop fires
-several millivolts below its quiet threshold (Open items, d5_stop_under_pumping). The threshold
+full is the comparator's output, ahead of the latch. Since the comparator is never read while the
+pump runs, the stop acts up to one window period (10 ms) after the battery reaches the threshold,
+and at the threshold that it has with the battery quiet: with the battery raised by 2 mV in each
+pumping interval (d5_ramp) the first window to set the stop read 4.2195 V at tt and 4.2175 V at
+ss_cold, against quiet thresholds of 4.2195 and 4.2177 V. The threshold
 holds from -40 to 85 C on one start-up trim: trimmed at one end of the range and used at the
 other, it lies between 4.2085 and 4.2333 V over the three corners (rows r7_cold_trim_hot and
 r7_hot_trim_cold).
@@ -508,7 +511,7 @@ Each case of doc/design_review.rst is covered by a row of the table above or by 
      - r6_light_drop (pending), r7_cold_trim_hot, r7_hot_trim_cold
    * - D5
      - charge stop under pumping
-     - d5_stop_under_pumping (pending)
+     - d5_pumping_stops, d5_ramp_stop, d5_ramp_pumped (d5_ramp, every corner)
 
 Open items
 ----------
@@ -540,9 +543,6 @@ summarises it. Rows of the table above that are named there read "not met, pendi
    * - r6_light_drop
      - The live check of vsa against the chosen gain is not built, and the battery loses current
        after a light drop until the next window.
-   * - d5_stop_under_pumping
-     - The charge-stop comparator is strobed on a plate edge while the pump runs, so the stop fires
-       below its quiet threshold.
    * - d6_model_low_voc
      - At Voc 1.3 V and ss_cold the model gives 16 to 29% more current than the whole circuit.
    * - d8_ratio_plot

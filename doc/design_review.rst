@@ -350,12 +350,16 @@ from a finished signoff run; D9 concerns the tracking of k, which comes after th
      - The charge-stop comparator is strobed on one rising clk edge in 16 while the pump runs, so
        every decision falls on a plate edge. With the battery at 4.22 V the stop latched within 2 us
        of the burst start, at least 7 mV below its quiet threshold of 4.229 V (tt).
-     - Not changed. A held clock period over the strobe, and a strobe with the mode comparators at
-       the end of each window, were simulated and not kept (doc/notes.rst).
-     - The window strobe met the record: in d5_ramp (whole circuit, extracted cell, a window every
-       20 us, the battery ramped by 1 mV a window) the stop latched at 4.2295 V at tt against
-       4.2298 V quiet and at 4.2335 V at ss_cold against 4.2351 V. It moved the gate-level trim
-       codes (pending d5_stop_under_pumping).
+     - The charge-stop comparator is strobed with the mode comparators at the end of each window,
+       with the pump stopped, and the stop latch reads it one clk later (rtl/rcp_logic.sv); the
+       logic bench checks that no charge-stop strobe comes while the pump runs, and the planted
+       fault stop_strobe_while_pumping fails it. A held clock period over the strobe was
+       simulated and not kept (doc/notes.rst).
+     - d5_ramp (whole circuit, extracted cell, signoff sim; rows d5_pumping_stops, d5_ramp_stop,
+       d5_ramp_pumped at every corner): with the battery raised by 2 mV in each pumping interval
+       the first window to set the stop read 4.2195 V at tt (4.2175 V before it) against
+       4.2195 V quiet, and 4.2175 V at ss_cold (4.2155 V before it) against 4.2177 V, within
+       3 mV, and no stop was set while the pump ran.
    * - D7
      - minor
      - pytest skipped the datasheet plot test in CI because matplotlib was missing.

@@ -208,10 +208,11 @@ Plates above vout after a loss of vdd
    with the comparison (pending r4_whole_junctions).
 
 Charge stop read on a plate edge
-   The charge-stop comparator is strobed on one rising clk edge in 16 while the pump runs, so its
-   decision falls on a plate edge, and with the battery at 4.22 V the stop latched within 2 us of
+   The charge-stop comparator was strobed on one rising clk edge in 16 while the pump ran, so its
+   decision fell on a plate edge, and with the battery at 4.22 V the stop latched within 2 us of
    the burst start, at least 7 mV below its quiet threshold of 4.229 V (pump_pm's conditions,
-   tt). Two fixes were built and simulated, and neither is kept:
+   tt). Two fixes were built and simulated; the second is kept, now that the trim no longer
+   decides on a tie:
 
    * The pump clock held low for the clk period that the strobe opens, with the cells released. A
      battery ramped by 0.4 mV a microsecond while pumping (1.28 mV between strobes) latched the
@@ -229,6 +230,19 @@ Charge stop read on a plate edge
      from 18.54 to 16.59 uA. But the routed logic changed, and pump_gates at tt trimmed the
      comparators to 16, 16 and 16 against 15, 15 and 15 in pump_pm, so gates_code_difference
      failed (see "Trim decision at half a step").
+
+   Fix, kept: the charge-stop comparator's clock is the window strobe once ready, as the mode
+   comparators', and the stop latch reads cmp_ld one clk after that strobe, while the pump is
+   still stopped (rtl/rcp_logic.sv); fullq and the four-bit divider are gone. The logic bench
+   checks that every charge-stop strobe after ready comes with the mode strobe and with the pump
+   parked, that a battery full while pumping leaves the pump running until the next window, and
+   the planted fault tests/faults/stop_strobe_while_pumping.patch (clk on the mux in place of the
+   strobe) fails it. d5_ramp raises the battery by 2 mV 3 us into each of seven pumping intervals
+   of 6 us, between windows of 6 us, from 4.2135 V: the stop was set by the window that read
+   4.2195 V at tt, after one at 4.2175 V, against 4.2195 V quiet (charge_stop), and by the one at
+   4.2175 V at ss_cold, after 4.2155 V, against 4.2177 V quiet, with no stop set while the pump ran
+   (signoff sim, extracted cell, trtol 7 and 20 ns). The stop now acts up to one window period
+   late, 10 ms, in which the battery rises by microvolts at these currents.
 
 Measurement of small currents across a source resistor
    Cell input currents read from a few millivolts across 10 Ohm varied from 240 to 433 uA between
@@ -560,6 +574,17 @@ Tolerances with the logic co-simulated
    comparators carry no mismatch, so the last search step compares an input within a fraction of
    a millivolt of zero, and trtol decides it. The decks therefore keep the tolerances that ngspice
    sets. The 20 ns step alone cost the same 354 s in the trim and was not recorded further.
+
+   With the trim DAC balanced on code 16 ("Trim decision at half a step") no search decision lies
+   near zero, and the decks now run at trtol 7 with a 20 ns maximum step. Against the clean-clone
+   CI run of the same circuit at trtol 1 and 5 ns, every corner of pump_pm, pump_spm and pump_sm
+   kept its mode, decided, mode-register and early edges and its codes 16, 16 and 16, and took
+   304 to 397 s against 1,311 to 1,545 s. The battery currents moved by at most 1.24% (pump_sm at
+   tt, 38.68 against 39.16 uA, against the 30 uA row; 0.65% in pump_spm at ff_hot), and the
+   largest top-plate excursion read 4 to 14 mV higher (pump_spm at tt, 0.099 against 0.085 V;
+   pump_sm at ss_cold 0.374 against 0.369 V against the 0.4 V row). r2_window kept its junction
+   figures within 2 mV (0.0215 against 0.0202 V on the PMOS pairs at ss_cold) in 90 to 111 s.
+   The record's comparison of continuous figures within 0.5% therefore still lists them.
 
 Charge stop that stopped and restarted
    full parked the clock on the clk edge after it rose and released it on the edge after it fell,

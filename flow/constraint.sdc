@@ -16,8 +16,8 @@ create_generated_clock -name clk_ld -source [get_ports clk] -divide_by 1 [get_po
 create_generated_clock -name phase -source [get_ports clk] -divide_by 1 [get_ports phase]
 
 # The comparators decide within 30 ns of the rising edge of their clock, and no sooner than 1 ns
-# after it. After ready their clocks are the strobe and the divider bit, which the generated
-# clocks do not follow, so those paths into the muxes are held within 10 ns of clk and the
+# after it. After ready both clocks are the window strobe, which the generated clocks do not
+# follow, so those paths into the muxes are held within 10 ns of clk and the
 # decision is taken as 40 ns. OpenSTA warns that a mux input is not an endpoint, and still times
 # the bound there.
 set_max_delay 10 -from [get_clocks clk] -to [get_pins {mode_mux.cell/A1 load_mux.cell/A1}]
@@ -28,8 +28,7 @@ set_input_delay -clock clk_ld -min 1 [get_ports cmp_ld]
 
 # Both are asynchronous, so neither is held to a hold or removal time, and a bound keeps their
 # nets short. The registers that can load a value other than their reset value at reset release
-# are the two first synchroniser stages (s1 and the trim's), the first divider bit, whose phase
-# is free, and fullq, which is ignored until ready.
+# are the two first synchroniser stages (s1 and the trim's).
 set_input_delay -clock clk 0 [get_ports {smp rst_n}]
 set_max_delay 10 -ignore_clock_latency -from [get_ports {smp rst_n}]
 set_false_path -hold -from [get_ports {smp rst_n}]

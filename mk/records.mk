@@ -28,9 +28,9 @@ crossings-blocks: all
 crossings-whole: all
 	signoff sim $(RECORDS_CONFIG) $(WHOLE_CROSSINGS) --corner tt,ss_cold -j $(JOBS) --out build/crossings/whole
 
-# convergence record: the whole-circuit benches at the tolerances that ngspice sets and at the
-# trial tolerances of bench/records/convergence.toml, every corner, compared figure by figure
-# (doc/notes.rst)
+# convergence record: the whole-circuit benches at the reference tolerances of
+# bench/records/convergence.toml and at those that their decks run at, every corner, compared
+# figure by figure (doc/notes.rst)
 CONVERGENCE_CONFIG := bench/records/convergence.toml
 CONVERGENCE_BENCHES := pump_pm pump_spm pump_sm r2_window
 CONVERGENCE_CORNERS := tt,ss_cold,ff_hot
@@ -39,7 +39,7 @@ CONVERGENCE_POSTS := pump_pm:whole,pump_spm:whole,pump_sm:whole,r2_window:window
 .PHONY: convergence
 
 convergence: all
-	-signoff sim $(CONFIG) $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) -j $(JOBS) --out build/convergence/reference
-	-signoff sim $(CONVERGENCE_CONFIG) $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) -j $(JOBS) --out build/convergence/trial
+	-signoff sim $(CONVERGENCE_CONFIG) $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) -j $(JOBS) --out build/convergence/reference
+	-signoff sim $(CONFIG) $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) -j $(JOBS) --out build/convergence/trial
 	$(PYTHON) bench/convergence.py build/convergence/reference build/convergence/trial \
 	  --benches $(CONVERGENCE_POSTS) --corners $(CONVERGENCE_CORNERS)

@@ -30,7 +30,6 @@ module rcp_model;
   localparam real V_TREF = 0.844;       // tref, 0.2 times the centred 4.22 V stop
   localparam logic [4:0] CMP_CODE = 5'd16;  // trim code of each comparator: the charge-stop code at tt (charge_stop)
   localparam real CMP_OFFSET_MV = 0.0;    // no offset without mismatch, which that code leaves as it is
-  localparam int LD_DIVIDE = 16;        // rcp_logic strobes the charge stop on one rising clk in 16
 
   // sequence of the whole-circuit benches
   localparam real T_READY = 5e-6;       // trim done
@@ -54,8 +53,8 @@ module rcp_model;
   int gain, chain, chains;
   bit smp, smp_before, decided, full, stop, pumping, burst_start;
 
-  // the three comparators (model/rcp_cmp_model.sv): the mode pair strobed once at the end of a
-  // window, the charge stop on one rising clk in 16; inputs in mV
+  // the three comparators (model/rcp_cmp_model.sv), all strobed once at the end of a window;
+  // inputs in mV
   logic clk_mode = 1'b0, clk_ld = 1'b0;
   real hi_mv = 0.0, lo_mv = 0.0, ld_mv = 0.0;
   wire cmp_hi, cmp_lo, cmp_ld;
@@ -186,6 +185,7 @@ module rcp_model;
       smp_before = smp;
       smp = (t >= T_WINDOW) && (phase_in_window < W_WINDOW);
       clk_mode = smp_before && !smp;
+      clk_ld = clk_mode;
       if (smp) begin
         decided = 0;
         vk_held = K_ARRAY * vsa;
@@ -193,16 +193,14 @@ module rcp_model;
         set_mode(cmp_hi, cmp_lo);
         decided = 1;
         burst_start = 1;
+        // charge stop, read from the same strobe; a full reading keeps the pump stopped, with its
+        // switches off, until the next window clears the stop (rcp_logic)
+        full = cmp_ld;
+        stop = full;
       end
 
-      // charge stop, strobed on one rising clk in 16; once trimmed, a full reading stops the pump,
-      // with its switches off, until the next window clears the stop (rcp_logic)
-      clk_ld = at_rise && (step / (2 * STEPS_PER_EDGE)) % LD_DIVIDE == 0;
-      full = cmp_ld;
       if (smp)
         stop = 0;
-      else if (full && t >= T_READY)
-        stop = 1;
       pumping = (t >= T_READY) && decided && !smp && !stop;
       if (pumping && at_edge)
         clock_edge();

@@ -65,14 +65,12 @@ module rcp_logic (
 
   logic clk_trim;
   logic s1, s2;
-  logic fullq;
   logic halt, halt2;
   logic strobe, strobe_late;
   logic en_reg, clk_reg;
   logic en_dec, clk_dec;
   logic parallel, not_serial, not_parallel, serial;
   logic run;
-  logic [3:0] divider;
 
   // offset search, clock stopped once ready
   rcp_clock_gate trim_gate (.clk(clk), .enable(!ready), .gated(clk_trim));
@@ -95,14 +93,12 @@ module rcp_logic (
     if (!rst_n) {s2, s1} <= 2'b00;
     else        {s2, s1} <= {s1, smp};
 
-  // charge stop, held until the next window
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) fullq <= 1'b0;
-    else        fullq <= cmp_ld;
-
+  // Charge stop, read one clk after the strobe at the end of each window, while the pump is still
+  // stopped, and held until the next window. cmp_ld has then held for a clk since its comparator
+  // decided.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) stop <= 1'b0;
-    else        stop <= !s1 && (stop || (fullq && ready));
+    else        stop <= !s1 && (stop || (strobe && cmp_ld));
 
   // halt
   assign halt = s1 | stop;
@@ -111,11 +107,12 @@ module rcp_logic (
     if (!rst_n) halt2 <= 1'b0;
     else        halt2 <= halt;
 
-  // Mode comparators on every clk edge during the trim, then once a window. Ready rises just
-  // after a rising clk edge, so both comparator clock muxes cut that clk pulse short.
+  // All three comparators on every clk edge during the trim, then once a window, at its end. Ready
+  // rises just after a rising clk edge, so both comparator clock muxes cut that clk pulse short.
   assign strobe = s2 & !s1 & ready;
 
   rcp_clock_mux mode_mux (.clk(clk), .other(strobe), .select(ready), .out(clk_mode));
+  rcp_clock_mux load_mux (.clk(clk), .other(strobe), .select(ready), .out(clk_ld));
 
   // mode registers, one clk after the strobe
   always_ff @(negedge clk or negedge rst_n)
@@ -163,12 +160,5 @@ module rcp_logic (
   rcp_clock_gate pump_gate (.clk(clk), .enable(run), .gated(phase));
 
   assign park = !run;
-
-  // charge-stop comparator on every clk edge during the trim, then one rising edge in 16
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) divider <= 4'd0;
-    else        divider <= divider + 4'd1;
-
-  rcp_clock_mux load_mux (.clk(clk), .other(divider[3]), .select(ready), .out(clk_ld));
 
 endmodule

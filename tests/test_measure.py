@@ -346,3 +346,80 @@ def test_brownout_missing_node_fails():
     del table["v(xtop.xpump.xcell1.vin)"]
     with pytest.raises(measure.MeasureError):
         measure.brownout(table, 1.8)
+
+
+# charge stop under a battery ramp (bench/d5_ramp.sp)
+
+def ramp_table(stop_at, window_ends, step_mv=2.0, start_v=4.2135, stop_pumping_at=None):
+    """Windows of 6 us that close at window_ends (s), the battery raised by step_mv 3 us after each
+    window closes, the stop rising 200 ns after the window end with index stop_at (and once at
+    stop_pumping_at while pumping), and decided high between windows until the stop."""
+    time = np.arange(0.0, window_ends[-1] + 3e-6, 10e-9)
+    smp = np.zeros_like(time)
+    battery = np.full_like(time, start_v)
+    stop = np.zeros_like(time)
+    decided = np.zeros_like(time)
+    for index, end in enumerate(window_ends):
+        smp[(time > end - 6e-6) & (time < end)] = 1.8
+        battery[time > end + 3e-6] += step_mv * 1e-3
+        if index < len(window_ends) - 1:
+            decided[(time > end + 0.4e-6) & (time < window_ends[index + 1] - 6e-6)] = 1.8
+    if stop_at is not None:
+        stop[time > window_ends[stop_at] + 0.2e-6] = 1.8
+        decided[time > window_ends[stop_at]] = 0.0
+    if stop_pumping_at is not None:
+        stop[(time > stop_pumping_at) & (time < stop_pumping_at + 1e-6)] = 1.8
+    return {"time": time, "v(smp)": smp, "v(q_stop)": stop, "v(batoc)": battery, "v(decided)": decided}
+
+
+ENDS = [15.55e-6 + 12e-6 * k for k in range(8)]
+
+
+def test_ramp_stop_at_known_window():
+    figures = measure.stop_ramp(ramp_table(3, ENDS), 1.8)
+    # three steps of 2 mV before the fourth window closes
+    assert figures["vstop_v"] == pytest.approx(4.2195, abs=1e-6)
+    assert figures["vbelow_v"] == pytest.approx(4.2175, abs=1e-6)
+    assert figures["pumping_stop_edges"] == 0
+    assert figures["pumped_before"] == 1
+
+
+def test_ramp_stop_step_sign():
+    # a falling battery reads its stop window lower than the window before
+    figures = measure.stop_ramp(ramp_table(5, ENDS, step_mv=-1.0, start_v=4.23), 1.8)
+    assert figures["vstop_v"] == pytest.approx(4.225, abs=1e-6)
+    assert figures["vbelow_v"] == pytest.approx(4.226, abs=1e-6)
+
+
+def test_ramp_stop_while_pumping_counted():
+    table = ramp_table(4, ENDS, stop_pumping_at=ENDS[1] + 4e-6)
+    figures = measure.stop_ramp(table, 1.8)
+    assert figures["pumping_stop_edges"] == 1
+    assert figures["vstop_v"] == pytest.approx(4.2135 + 0.008, abs=1e-6)
+
+
+def test_ramp_stop_at_first_window_fails():
+    with pytest.raises(measure.MeasureError, match="first window"):
+        measure.stop_ramp(ramp_table(0, ENDS), 1.8)
+
+
+def test_ramp_without_stop_or_windows_fails():
+    with pytest.raises(measure.MeasureError, match="no window reading"):
+        measure.stop_ramp(ramp_table(None, ENDS), 1.8)
+    table = ramp_table(None, ENDS)
+    table["v(smp)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError, match="windows closed"):
+        measure.stop_ramp(table, 1.8)
+
+
+def test_ramp_missing_column_fails():
+    table = ramp_table(3, ENDS)
+    del table["v(q_stop)"]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.stop_ramp(table, 1.8)
+
+
+def test_ramp_without_pumping_reads_zero():
+    table = ramp_table(3, ENDS)
+    table["v(decided)"] = np.zeros_like(table["time"])
+    assert measure.stop_ramp(table, 1.8)["pumped_before"] == 0

@@ -1,3 +1,4 @@
+import os
 import re
 
 import pytest
@@ -115,3 +116,10 @@ def test_trim_deck_reads_every_bit_of_the_logic():
         assert f"let b{bit} = c{bit}[n] gt 0.9" in trim
         assert f'echo "code_bit{bit} = $&b{bit}"' in trim
     assert "[l_rdy l_cal l4 l3 l2 l1 l0] tolevels" in trim
+
+
+def test_trim_deck_names_the_logic_in_lower_case():
+    # ngspice lowers the case of d_cosim arguments, so an absolute path with capitals is not found
+    trim = r7.trim_deck("h.spice", "n.spice", "27")
+    arguments = re.search(r'sim_args=\["([^"]+)"\]', trim).group(1)
+    assert arguments == arguments.lower() and not os.path.isabs(arguments)

@@ -13,6 +13,8 @@ module tb_rcp_logic;
   localparam int timeout_cycles = 40;
   localparam int hold_cycles = 50;
 
+  // a span of clk cycles in which a stray charge-stop strobe would show (16, the period at which
+  // an earlier form of the logic strobed it)
   localparam int divide = 16;
 
   // comparator inputs, input-referred, well clear of the trimmed residual
@@ -187,7 +189,7 @@ module tb_rcp_logic;
   // invariants, watched over the whole run
 
   int clk_mode_rises = 0;
-  int clk_ld_last = 0;
+  int clk_ld_rises = 0;
   int phase_rises = 0;
 
   // both read once the time step has settled, so that the order of zero-delay updates drops out
@@ -244,13 +246,14 @@ module tb_rcp_logic;
       check($realtime == clk_rose_at, "mode strobe on a rising clk edge");
     end
 
+  // once ready, the charge-stop comparator decides only with the mode strobe, at the end of a
+  // window, while the pump is parked
   always @(posedge clk_ld)
     if (ready === 1'b1) begin
+      clk_ld_rises++;
       check($realtime == clk_rose_at, "charge-stop strobe on a rising clk edge");
-      if (clk_ld_last > 0)
-        check(edge_index - clk_ld_last == divide,
-              $sformatf("charge-stop strobe %0d edges after the last, %0d expected", edge_index - clk_ld_last, divide));
-      clk_ld_last = edge_index;
+      #0.01 check(clk_mode === 1'b1, "charge-stop strobe with the mode strobe");
+      check(park === 1'b1 && phase === 1'b0, "charge-stop strobe while the pump is parked");
     end
 
   // the search's clock stops once ready (a net that the routed netlist does not name)
@@ -294,7 +297,6 @@ module tb_rcp_logic;
     #1 check(ready === 1'b0, "ready low in reset");
     check(park === 1'b1 && phase === 1'b0 && decided === 1'b0 && stop === 1'b0 && enables === 12'b0,
           "pump parked and switches off in reset");
-    clk_ld_last = 0;
   endtask
 
   task automatic release_reset();
@@ -468,31 +470,27 @@ module tb_rcp_logic;
     cases++;
   endtask
 
-  // the battery reaches the stop while pumping, stays stopped after it falls back, and the next
-  // window clears the stop
+  // The battery reaches the stop while pumping: the pump runs on, since the comparator is not read
+  // while it runs, until the end of the next window reads it and sets the stop; the stop holds
+  // after the battery falls back, and the window after clears it.
   task automatic run_charge_stop(input string name, input mode_row row);
-    int strobe_edge, set_edge;
+    int phase_rises_full, ld_rises_full;
     int phase_rises_stopped;
 
     case_name = name;
     check(decided === 1'b1 && park === 1'b0, "pumping before the battery is full");
-    @(posedge clk_ld);
-    #(0.5 * period_ns) set_battery_full(1'b1);
-    @(posedge clk_ld);
-    strobe_edge = edge_index;
-    set_edge = strobe_edge + 1;
+    phase_rises_full = phase_rises;
+    ld_rises_full = clk_ld_rises;
+    #(0.3 * period_ns) set_battery_full(1'b1);
+    repeat (3 * divide) @(posedge clk);
+    #1 check(stop === 1'b0 && decided === 1'b1 && park === 1'b0 && phase_rises >= phase_rises_full + 3 * divide,
+             $sformatf("pumping on with the battery full until the next window: stop %b, decided %b, park %b, %0d pump edges of %0d",
+                       stop, decided, park, phase_rises - phase_rises_full, 3 * divide));
+    check(clk_ld_rises == ld_rises_full, "no charge-stop strobe while pumping");
+    cases++;
 
-    after_rise(strobe_edge);
-    check(stop === 1'b0 && decided === 1'b1, "stop not yet set on the comparator's edge");
-    after_rise(set_edge);
-    check(stop === 1'b1, "stop one clk after the comparator's edge");
-    check(decided === 1'b1 && park === 1'b0, "switches on until the stop is synchronised");
-    after_fall(set_edge);
-    check(park === 1'b1, "parked within half a clk of the stop");
+    run_window({name, ", window with the battery full"}, row, 0.25 * period_ns, 0.25 * period_ns, 8, 1'b1);
     phase_rises_stopped = phase_rises;
-    after_rise(set_edge + 1);
-    check(decided === 1'b0 && enables === 12'b0, "switches off one clk after the stop");
-
     set_battery_full(1'b0);
     repeat (3 * divide) @(posedge clk);
     #1 check(stop === 1'b1 && decided === 1'b0 && park === 1'b1 && phase_rises == phase_rises_stopped,
@@ -512,7 +510,7 @@ module tb_rcp_logic;
     release_reset();
     finish_search();
 
-    // a charge-stop strobe with the comparator out of cal, before the first window
+    // some cycles with the comparators out of cal, before the first window
     set_battery_full(1'b0);
     repeat (divide + 2) @(posedge clk);
     clk_mode_rises = 0;
@@ -535,7 +533,7 @@ module tb_rcp_logic;
     run_window("smp falls just before an edge", serial_parallel, 0.25 * period_ns, -1.0, 10, 1'b0);
     run_window("smp falls just after an edge", serial, 0.25 * period_ns, 1.0, 10, 1'b0);
     run_window("one-clk window", parallel, 0.25 * period_ns, 0.25 * period_ns, 1, 1'b0);
-    run_window("window longer than a charge-stop period", serial_parallel, 0.25 * period_ns, 0.25 * period_ns,
+    run_window("window longer than 16 clk", serial_parallel, 0.25 * period_ns, 0.25 * period_ns,
                3 * divide, 1'b0);
 
     // charge stop
