@@ -1,7 +1,7 @@
 CONFIG := signoff/isslightpump.toml
 CORNER ?= tt
 PYTHON ?= /usr/bin/python3
-BENCHES := pump_pm pump_spm pump_sm charge_stop offset sh_loop startup r2_window r4_brownout cell_pm dr1_novdd d5_ramp
+BENCHES := pump_pm pump_spm pump_sm charge_stop offset sh_loop startup r2_window r4_brownout cell_pm dr1_novdd d5_ramp r6_light_drop
 
 .PHONY: all test ci $(BENCHES) clean
 

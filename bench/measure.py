@@ -476,6 +476,39 @@ def stop_ramp(table, supply):
     }
 
 
+# bench/r6_light_drop.sp: the array current falls from 1 mA to 50 uA at 30 us, run to 100 us
+LIGHT = {"drop": 30e-6, "before": (26e-6, 30e-6), "settle": 0.2e-6, "turn_off": 1e-6, "quiet": 10e-6}
+
+
+def light_drop(table, supply):
+    """Light drop while pumping (R6): the battery current before the drop, the delay from the drop
+    to the fall of decided, the battery current (positive into the battery) averaged from just
+    after that fall to the end of the run, where the pump should stay stopped, the charge that
+    the battery gives in the first microsecond of it, as the switches turn off, and the current
+    over the last 10 us of the run."""
+    time = column(table, "time")
+    decided = column(table, "v(decided)")
+    ibat = column(table, "i(vbatoc)")
+    drop = LIGHT["drop"]
+    if logic_level(time, decided, drop, supply) != 1:
+        raise MeasureError("the pump was not running when the light dropped")
+    falls = crossings(time, decided, supply, rising=False)
+    after = [instant for instant in falls if instant > drop]
+    if not after:
+        raise MeasureError("decided never fell after the light dropped")
+    start = after[0] + LIGHT["settle"]
+    if time[-1] - start < LIGHT["turn_off"] + LIGHT["quiet"]:
+        raise MeasureError("less than 11 us of the run is left after the stop")
+    return {
+        "ibat_before_ua": 1e6 * average(time, ibat, *LIGHT["before"]),
+        "stop_delay_us": 1e6 * (after[0] - drop),
+        "ibat_stopped_ua": 1e6 * average(time, ibat, start, time[-1]),
+        "qstop_pc": 1e12 * LIGHT["turn_off"] * average(time, ibat, after[0], after[0] + LIGHT["turn_off"]),
+        "ibat_quiet_ua": 1e6 * average(time, ibat, time[-1] - LIGHT["quiet"], time[-1]),
+        "decided_edges": count_edges(time, decided, supply, time[0], time[-1]),
+    }
+
+
 KINDS = {
     "whole": ("whole.txt", whole_circuit),
     "stop": ("whole.txt", charge_stop_run),
@@ -484,6 +517,7 @@ KINDS = {
     "window": ("window.txt", one_window),
     "brownout": ("brownout.txt", brownout),
     "ramp": ("ramp.txt", stop_ramp),
+    "light": ("light.txt", light_drop),
 }
 
 

@@ -1,6 +1,6 @@
 * nodes whose initial solution is held to the rails, saved for bench/start_check.inc
 set startrails = ( vsa vbat )
-set startnodes = ( vsa vbat vdd xtop.xctrl.vk xtop.xctrl.xdivarr.rt xtop.xctrl.xdivarr.rb
+set startnodes = ( vsa vbat vdd xtop.xctrl.vk xtop.xctrl.xdivarr.rt xtop.xctrl.a5 xtop.xctrl.a3 xtop.xctrl.a2 xtop.xctrl.xdivarr.rb
 + xtop.xctrl.xdivbat.rt1 xtop.xctrl.xdivbat.rt2 xtop.xctrl.xdivbat.rt3 xtop.xctrl.tld xtop.xctrl.xdivbat.ra
 + xtop.xctrl.t66 xtop.xctrl.xdivbat.rb xtop.xctrl.t44 xtop.xctrl.xdivbat.rc xtop.xctrl.xdivref.rt
 + xtop.xctrl.tref xtop.xctrl.xdivref.rb1 xtop.xctrl.xdivref.rb2 xtop.xctrl.xdivref.rb3 vref xtop.xctrl.vkh

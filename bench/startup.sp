@@ -18,7 +18,7 @@ clp pbias vdd 150f
 
 * array divider and sample-and-hold, window from 15 to 25 us
 vsa vsa 0 pwl(0 1.25 15u 1.25 15.3u 3.75)
-xdiv vsa vk 0 div_array
+xdiv vsa a5 a3 a2 vk 0 div_array
 vsmp smp_src 0 pwl(0 0 15u 0 15.001u {vdd} 25u {vdd} 25.001u 0)
 xsb smp_src 0 0 vdd vdd smp sky130_fd_sc_hd__clkbuf_1
 xsh vk smp vkh nbias pbias vdd 0 rcp_sh

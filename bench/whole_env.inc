@@ -48,6 +48,7 @@ xbufsmp smpsrc 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 .nodeset v(xtop.xctrl.xdivref.rt)=1.022 v(xtop.xctrl.tref)=0.845 v(xtop.xctrl.xdivref.rb1)=0.633
 .nodeset v(xtop.xctrl.xdivref.rb2)=0.422 v(xtop.xctrl.xdivref.rb3)=0.211
 .nodeset v(xtop.xctrl.xdivarr.rt)=0 v(xtop.xctrl.vk)=0 v(xtop.xctrl.xdivarr.rb)=0
+.nodeset v(xtop.xctrl.a5)=0 v(xtop.xctrl.a3)=0 v(xtop.xctrl.a2)=0
 .nodeset v(xtop.xctrl.xbias.ns)=0 v(xtop.xctrl.xbias.nr)=0
 .nodeset v(xtop.xctrl.xpor.rt1)=0 v(xtop.xctrl.xpor.g)=0 v(xtop.xctrl.xpor.rb1)=0
 .nodeset v(xtop.xctrl.xsh.xa1.xamp.o1)=0 v(xtop.xctrl.xsh.xa1.xamp.oz)=0

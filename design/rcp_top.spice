@@ -4,7 +4,7 @@
 + en_in0 en_in1 en_in2 en_in3 en_ser0 en_ser1 en_ser2 en_ser3 en_out0 en_out1 en_out2 en_out3
 
 * analog part of the controller; the sequencing logic (rtl/rcp_logic.sv) sits on the ports
-xctrl vsa vbsns vref smp clk_mode clk_ld cal
+xctrl vsa vbsns vref smp clk_mode clk_ld cal park mode1_l mode0_l
 + c_hi4 c_hi3 c_hi2 c_hi1 c_hi0 c_lo4 c_lo3 c_lo2 c_lo1 c_lo0 c_ld4 c_ld3 c_ld2 c_ld1 c_ld0
 + cmp_hi cmp_lo cmp_ld rst_n vdd vss rcp_ctrl
 

@@ -53,22 +53,25 @@ Block diagram
    * - rcp_logic
      - SystemVerilog, 1.8 V kit cells
      - The sequencing logic and the start-up trim in one synthesised block: window synchroniser,
-       mode strobe, mode registers, charge-stop latch, decided flag, the twelve switch enables, and
-       the glitch-free pump clock gate, enabled by ready and decided and not halt (the window or the
-       charge stop) and taken on the falling clk edge, which drives phase and park to the four cells.
-       It strobes the charge-stop comparator on every rising clk edge during the trim and on one in
-       16 after it, and stops the trim's clock once ready.
+       mode strobe, mode registers, charge-stop latch, live-check latch, decided flag, the twelve
+       switch enables, and the glitch-free pump clock gate, enabled by ready and decided and not
+       halt (the window, the charge stop or the live check) and taken on the falling clk edge, which
+       drives phase and park to the four cells. It strobes all three comparators on every rising
+       clk edge during the trim and at the end of each window after it, the mode pair also on one
+       rising edge in 16 while the pump runs (the live check), and stops the trim's clock once
+       ready.
    * - rcp_sh
      - 1.8 V, MIM
      - Sample buffer A1, sample switch, 1 pF hold capacitor and hold buffer A2 (vkh).
    * - rcp_cmp
      - 1.8 V
-     - Preamp, StrongARM latch and set-reset latch, with a 5-bit trim DAC of about ±60 mV in 3.75 mV
-       steps. Three are used (hi, lo, ld).
+     - Preamp, StrongARM latch and set-reset latch, with a 5-bit trim DAC of -58 to +62 mV in 3.75 mV
+       steps, balanced on code 16. Three are used (hi, lo, ld); lo is also the live check while the
+       pump runs, its input switched in rcp_ctrl from vkh to the array tap of the latched gain.
    * - div_array, div_battery, div_ref
      - res_xhigh_po
-     - vk = 0.16·vsa, taps t66 = 0.132·vbsns, t44 = 0.088·vbsns and tld = 0.2·vbsns, and
-       tref = 0.844 V from vref.
+     - vk = 0.16·vsa and the live-check taps 0.1692, 0.2538 and 0.4231 of vsa, taps
+       t66 = 0.132·vbsns, t44 = 0.088·vbsns and tld = 0.2·vbsns, and tref = 0.844 V from vref.
    * - rcp_bias, rcp_por
      - 1.8 V
      - Beta-multiplier current reference and power-on reset.
@@ -290,6 +293,18 @@ charge stop.
    the signoff run named in the figure. The circuit is the schematic with the extracted rcp_cell.
    The window is shaded, and the battery current is averaged over one clk period.
 
+Light drop
+~~~~~~~~~~
+
+While the pump runs, the low comparator is the live check: rcp_ctrl puts on its input the array
+tap of the latched gain G (div_array: 0.1692, 0.2538 or 0.4231 of vsa for G = 2, 3 or 5) in place
+of the held k·Voc, and rcp_logic strobes it on one rising clk edge in 16 (3.2 us). The tap crosses
+t44 = 0.088·vbsns where G·vsa = 1.04·vbat, 4% above the point where the cells start to pass charge
+back. A low reading stops the pump by the same path as the charge stop, switches off, until the
+next window decides again. In r6_light_drop (ratio 0.75, Isc falling from 1 mA to 50 uA at 30 us)
+the pump stopped 2.3 us after the drop, and the battery then lost 0.39 to 0.48 uA on average to
+the end of the 100 us run over the three corners (row r6_light_drop, at least -1 uA).
+
 Charge stop
 ~~~~~~~~~~~
 
@@ -463,7 +478,7 @@ Each case of doc/design_review.rst is covered by a row of the table above or by 
      - r2_wells, r2_junctions, dr5_window in ``make records``, sr1_burst_selector (pending)
    * - DR6
      - low Isc in the window
-     - dr6_isc250, dr6_isc100 in ``make records``, r6_light_drop (pending)
+     - dr6_isc250, dr6_isc100 in ``make records``, r6_light_drop
    * - DR7, R1
      - CPU time of the whole-circuit runs
      - dr7_cpu_budget (pending)
@@ -508,7 +523,7 @@ Each case of doc/design_review.rst is covered by a row of the table above or by 
      - ``make charge-stop-runs`` (stop latch until the next window, switches off)
    * - R6, R7
      - light drop, trim over temperature
-     - r6_light_drop (pending), r7_cold_trim_hot, r7_hot_trim_cold
+     - r6_light_drop, r6_decided, r7_cold_trim_hot, r7_hot_trim_cold
    * - D5
      - charge stop under pumping
      - d5_pumping_stops, d5_ramp_stop, d5_ramp_pumped (d5_ramp, every corner)
@@ -540,9 +555,6 @@ summarises it. Rows of the table above that are named there read "not met, pendi
    * - r4_whole_junctions
      - After a loss of vdd while pumping the pairs' drains and vh are forward biased beyond 0.3 V,
        although no node falls below -0.3 V.
-   * - r6_light_drop
-     - The live check of vsa against the chosen gain is not built, and the battery loses current
-       after a light drop until the next window.
    * - d6_model_low_voc
      - At Voc 1.3 V and ss_cold the model gives 16 to 29% more current than the whole circuit.
    * - d8_ratio_plot

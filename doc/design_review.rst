@@ -83,8 +83,8 @@ Figures are from schematic simulations at tt unless the entry says otherwise.
        both windows choose parallel mode (k·Voc sampled at 3.15 and 3.16 V) and the battery takes
        19 uA. At 0.1 mA the array, lit from dark at the start, reaches only 2.4 V by the end of the
        first window, which chooses serial-parallel mode, and the second window samples 2.7 V and
-       keeps it, so the error is towards a higher gain, as planned. The battery then loses 6.8 uA
-       while pumping, the reverse current that the live check of the array voltage is to stop.
+       keeps it, so the error is towards a higher gain, as planned. The battery then lost 6.8 uA
+       while pumping, before the live check of the array voltage (R6) was built; not rerun since.
    * - DR7
      - serious
      - The whole-circuit runs and the charge-stop bisection exceed the CI time budget.
@@ -262,6 +262,20 @@ ff_hot in ``signoff run``.
        never started and the battery lost 0.20 uA at Voc 3.94 V, 0.25 uA at Voc 2.94 V and 0.25 uA
        in the dark (at most 1 uA). charge_stop and r9_open_sense read the comparator ahead of the
        latch; the stop has no voltage hysteresis, its hysteresis is the window period.
+   * - R6
+     - serious
+     - A light drop while pumping (ratio 0.75, Isc 1 mA to 50 uA at 30 us, tt, extracted cell)
+       made the doublers run backwards, and the battery lost 96.6 uA until the next window.
+     - A live check: while the pump runs the low comparator reads the array tap of the latched
+       gain (div_array: 0.088 G / 1.04 of vsa) against t44, on one rising clk edge in 16, and a low
+       reading stops the pump with its switches off until the next window (rcp_ctrl, rcp_logic).
+       Guard band 4% above G vsa = vbat; the taps lie on the array side so that the comparator's
+       inputs stay at 0.24 to 0.37 V (doc/notes.rst). The logic bench checks the strobe and the
+       stop, and the planted fault light_check_reads_hi fails it.
+     - r6_light_drop (rows r6_light_drop, r6_decided at every corner, signoff sim): stopped 2.30 us
+       after the drop, battery current over the stopped interval to 100 us -0.42 uA at tt,
+       -0.39 uA at ss_cold and -0.48 uA at ff_hot (at least -1 uA); pump rows unchanged at
+       ss_cold.
    * - C1
      - fatal
      - A re-trim of the charge-stop comparator in every window, sharing cal with the mode
@@ -276,10 +290,10 @@ ff_hot in ``signoff run``.
      - serious
      - A stop that only parks the clock leaves the parallel-mode switches on, and about 28 uA then
        flows from the battery into the array through the parked plates.
-     - The charge stop clears decided one clk after it parks the clock, so every switch turns off by
-       the same path as at a window. The live check of the array voltage is not built yet.
+     - The charge stop and the live check both clear decided one clk after they park the clock, so
+       every switch turns off by the same path as at a window.
      - ``make charge-stop-runs`` (tt): with the battery above the stop the battery loses 0.20 to
-       0.25 uA. The live check: pending (r6_light_drop).
+       0.25 uA. r6_light_drop (every corner): -0.39 to -0.48 uA over the stopped interval.
    * - C3
      - serious
      - A pull-up from vbat cannot lift an open vbsns above vbat, so an open sense can never read full

@@ -586,6 +586,32 @@ Tolerances with the logic co-simulated
    figures within 2 mV (0.0215 against 0.0202 V on the PMOS pairs at ss_cold) in 90 to 111 s.
    The record's comparison of continuous figures within 0.5% therefore still lists them.
 
+Light drop while pumping
+   With the light stepped from Isc 1 mA to 50 uA at 30 us while pumping at ratio 0.75 (tt,
+   extracted cell), the doublers ran backwards and the battery lost 96.6 uA until the next window.
+   The plan's live check compared vk with a battery tap for each gain, but the tap for G = 5 would
+   sit at 0.032 of vbat, below the input range of the PMOS-input comparators. The taps are
+   therefore on the array side: div_array gives a2, a3 and a5 at 0.088 G / 1.04 of vsa, each of
+   which meets t44 = 0.088 vbsns where G vsa = 1.04 vbat, at 0.24 to 0.37 V over the battery
+   range, inside the input range. While the pump runs, rcp_ctrl puts the tap of the latched mode
+   on the low comparator's input in place of the held k.Voc, and rcp_logic strobes it on one
+   rising clk edge in 16; a low reading stops the pump by the stop's path (C2) until the next
+   window. The low comparator keeps its trim, since its other input is t44 in both uses and the
+   live tap crosses it at the same common mode.
+
+   Guard band: 4% above G vsa = vbat, where the cells start to run backwards. In pump_pm, the
+   case with the least room, vsa averaged 2.29 V at ss_cold into 4.2 V (G vsa = 1.09 vbat). Error
+   budget at the comparator's input (0.37 V at 4.2 V): the trimmed residual, at most 2.5 mV over
+   20 mismatch samples (offset, tt), 0.7%; the ratio of two xhigh_po strings, about 0.5%; the
+   ripple of vsa at the strobe, averaged by the preamp's 70 ns stages. The pump rows kept their
+   figures at ss_cold (pump_pm 422.4 uA, pump_spm 133.07 uA, pump_sm 38.79 uA, one decided edge
+   each). In r6_light_drop (signoff sim, extracted cell) the pump stopped 2.30 us after the drop
+   at every corner, and the battery current averaged over the stopped interval to 100 us was
+   -0.42, -0.39 and -0.48 uA at tt, ss_cold and ff_hot, -0.23, -0.18 and -0.31 uA over its last
+   10 us. A first form of the bench ran to 46 us, where the turn-off of the switches, in the
+   first microsecond after decided falls, weighed on a 14 us average (-1.14 to -1.24 uA); the
+   stopped interval lasts to the next window, up to 10 ms, so the bench now runs to 100 us.
+
 Charge stop that stopped and restarted
    full parked the clock on the clk edge after it rose and released it on the edge after it fell,
    with the mode switches left on. Near the threshold the comparator decides either way, so the

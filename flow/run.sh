@@ -52,6 +52,13 @@ for corner in slow fast; do
   }
 done
 
+# the netlist for the transistor-level benches, with the antenna diodes
+FLOW_RESULTS=$results openroad -no_init -no_splash -exit "$root/flow/netlist.tcl" > netlist.log 2>&1 || {
+  tail -n 20 netlist.log >&2
+  echo "writing the netlist with its antenna diodes failed" >&2
+  exit 1
+}
+
 slacks=$(grep -h '^[a-z]*_slack_[a-z]*_ns = [-0-9.]*$' report_slow.log report_fast.log)
 derates=$(sed -n 's/^derate measured at .*: late \([-0-9.]*\) %, early \([-0-9.]*\) %$/\1\n\2/p' report_slow.log report_fast.log)
 if [[ $(grep -c . <<< "$derates") -ne 4 || $(grep -c . <<< "$slacks") -ne 4 ]]; then

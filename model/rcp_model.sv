@@ -27,6 +27,7 @@ module rcp_model;
   localparam real K_HI = 0.132;         // t66 = 0.2 * 0.66 * vbsns
   localparam real K_LO = 0.088;         // t44 = 0.2 * 0.44 * vbsns
   localparam real K_STOP = 0.2;         // tld = 0.2 * vbsns
+  localparam real LIVE_MARGIN = 1.04;   // the array taps of div_array meet t44 where G vsa = 1.04 vbat
   localparam real V_TREF = 0.844;       // tref, 0.2 times the centred 4.22 V stop
   localparam logic [4:0] CMP_CODE = 5'd16;  // trim code of each comparator: the charge-stop code at tt (charge_stop)
   localparam real CMP_OFFSET_MV = 0.0;    // no offset without mismatch, which that code leaves as it is
@@ -51,7 +52,8 @@ module rcp_model;
   real t;
   longint step;
   int gain, chain, chains;
-  bit smp, smp_before, decided, full, stop, pumping, burst_start;
+  bit smp, smp_before, decided, full, stop, light, pumping, burst_start;
+  int live_rises;
 
   // the three comparators (model/rcp_cmp_model.sv), all strobed once at the end of a window;
   // inputs in mV
@@ -163,7 +165,8 @@ module rcp_model;
     vsa = 0.0;
     vbat = vbat_oc;
     vk_held = 0.0;
-    smp = 0; smp_before = 0; decided = 0; full = 0; stop = 0; pumping = 0; burst_start = 0;
+    smp = 0; smp_before = 0; decided = 0; full = 0; stop = 0; light = 0; pumping = 0; burst_start = 0;
+    live_rises = 0;
     gain = 0; chain = 1; chains = 0; edges = 0;
     q_battery = 0.0; e_battery = 0.0; e_array = 0.0; q_array = 0.0; vsa_area = 0.0;
 
@@ -199,9 +202,20 @@ module rcp_model;
         stop = full;
       end
 
-      if (smp)
+      if (smp) begin
         stop = 0;
-      pumping = (t >= T_READY) && decided && !smp && !stop;
+        light = 0;
+      end
+      // live check (rcp_logic, rcp_ctrl): on one rising clk in 16 while pumping, the pump stops
+      // until the next window once G vsa has fallen below LIVE_MARGIN vbat
+      if (pumping && at_rise) begin
+        live_rises++;
+        if (live_rises % 16 == 0 && gain * vsa < LIVE_MARGIN * vbat)
+          light = 1;
+      end else if (!pumping) begin
+        live_rises = 0;
+      end
+      pumping = (t >= T_READY) && decided && !smp && !stop && !light;
       if (pumping && at_edge)
         clock_edge();
 

@@ -71,6 +71,9 @@ module rcp_logic (
   logic en_dec, clk_dec;
   logic parallel, not_serial, not_parallel, serial;
   logic run;
+  logic [3:0] live_count;
+  logic live_strobe, light;
+  logic mode_other;
 
   // offset search, clock stopped once ready
   rcp_clock_gate trim_gate (.clk(clk), .enable(!ready), .gated(clk_trim));
@@ -100,18 +103,37 @@ module rcp_logic (
     if (!rst_n) stop <= 1'b0;
     else        stop <= !s1 && (stop || (strobe && cmp_ld));
 
+  // Light drop: while the pump runs the low comparator compares the array tap of the chosen gain
+  // with t44 (rcp_ctrl), strobed on one rising clk edge in 16. A low reading, one clk later, says
+  // that G vsa has fallen below 1.04 vbat, and stops the pump by the same path as the stop until
+  // the next window.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) live_count <= 4'd0;
+    else        live_count <= run ? live_count + 4'd1 : 4'd0;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) live_strobe <= 1'b0;
+    else        live_strobe <= run && live_count == 4'd14;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) light <= 1'b0;
+    else        light <= !s1 && (light || (live_strobe && run && !cmp_lo));
+
   // halt
-  assign halt = s1 | stop;
+  assign halt = s1 | stop | light;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) halt2 <= 1'b0;
     else        halt2 <= halt;
 
-  // All three comparators on every clk edge during the trim, then once a window, at its end. Ready
-  // rises just after a rising clk edge, so both comparator clock muxes cut that clk pulse short.
+  // All three comparators on every clk edge during the trim, then once a window, at its end, and
+  // the mode pair also on the live check's strobe while the pump runs. Ready rises just after a
+  // rising clk edge, so both comparator clock muxes cut that clk pulse short.
   assign strobe = s2 & !s1 & ready;
 
-  rcp_clock_mux mode_mux (.clk(clk), .other(strobe), .select(ready), .out(clk_mode));
+  assign mode_other = strobe | live_strobe;
+
+  rcp_clock_mux mode_mux (.clk(clk), .other(mode_other), .select(ready), .out(clk_mode));
   rcp_clock_mux load_mux (.clk(clk), .other(strobe), .select(ready), .out(clk_ld));
 
   // mode registers, one clk after the strobe

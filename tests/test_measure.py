@@ -423,3 +423,60 @@ def test_ramp_without_pumping_reads_zero():
     table = ramp_table(3, ENDS)
     table["v(decided)"] = np.zeros_like(table["time"])
     assert measure.stop_ramp(table, 1.8)["pumped_before"] == 0
+
+
+# light drop while pumping (bench/r6_light_drop.sp)
+
+def light_table(fall_at, before_ua=400.0, stopped_ua=-0.5, leak_ua=-90.0, turn_off_ua=-14.0):
+    """Decided high from 16 to fall_at us (or to the end), the battery charged at before_ua until
+    30 us, then losing leak_ua until the fall, turn_off_ua for 1 us after it and stopped_ua after
+    that, to 100 us."""
+    time = np.arange(0.0, 100e-6, 5e-9)
+    decided = np.where(time > 16e-6, 1.8, 0.0)
+    ibat = np.zeros_like(time)
+    ibat[(time > 16e-6) & (time <= 30e-6)] = before_ua * 1e-6
+    if fall_at is not None:
+        decided[time > fall_at] = 0.0
+        ibat[(time > 30e-6) & (time <= fall_at)] = leak_ua * 1e-6
+        ibat[time > fall_at] = stopped_ua * 1e-6
+        ibat[(time > fall_at) & (time <= fall_at + 1e-6)] = turn_off_ua * 1e-6
+    else:
+        ibat[time > 30e-6] = leak_ua * 1e-6
+    return {"time": time, "v(decided)": decided, "i(vbatoc)": ibat}
+
+
+def test_light_drop_known_answer():
+    figures = measure.light_drop(light_table(33.5e-6), 1.8)
+    assert figures["stop_delay_us"] == pytest.approx(3.5, abs=0.01)
+    assert figures["ibat_before_ua"] == pytest.approx(400.0, rel=1e-3)
+    # the losses before the stop stay out of the stopped average; the turn-off charge is in it
+    expected = (-14.0 * 0.8 + -0.5 * (100.0 - 34.5)) / (100.0 - 33.7)
+    assert figures["ibat_stopped_ua"] == pytest.approx(expected, abs=0.01)
+    assert figures["qstop_pc"] == pytest.approx(-14.0, abs=0.05)
+    assert figures["ibat_quiet_ua"] == pytest.approx(-0.5, abs=0.001)
+    assert figures["decided_edges"] == 2
+
+
+def test_light_drop_sign_of_stopped_current():
+    figures = measure.light_drop(light_table(31e-6, stopped_ua=2.0, turn_off_ua=2.0), 1.8)
+    assert figures["ibat_stopped_ua"] == pytest.approx(2.0, abs=0.01)
+    assert figures["qstop_pc"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_light_drop_without_stop_fails():
+    with pytest.raises(measure.MeasureError, match="never fell"):
+        measure.light_drop(light_table(None), 1.8)
+
+
+def test_light_drop_stop_too_late_or_before_drop_fails():
+    with pytest.raises(measure.MeasureError, match="11 us"):
+        measure.light_drop(light_table(90e-6), 1.8)
+    with pytest.raises(measure.MeasureError, match="not running"):
+        measure.light_drop(light_table(29e-6), 1.8)
+
+
+def test_light_drop_missing_column_fails():
+    table = light_table(33e-6)
+    del table["i(vbatoc)"]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.light_drop(table, 1.8)

@@ -432,6 +432,8 @@ module tb_rcp_logic;
     phase_rises_open = phase_rises;
     after_rise(first + 1);
     check(decided === 1'b0 && enables === 12'b0, "switches off one clk after the window is synchronised");
+    // a live-check strobe may fall on the edge that synchronises the window, while the pump still runs
+    clk_mode_rises = 0;
     if (stop === 1'b1) check(1'b0, "stop cleared one clk after the window is synchronised");
 
     set_mode_signals(row);
@@ -452,6 +454,8 @@ module tb_rcp_logic;
     check(mode1 === row.hi && mode0 === row.lo,
           $sformatf("mode %b%b loaded one clk after the strobe, %b%b expected", mode1, mode0, row.hi, row.lo));
     check(decided === 1'b0 && enables === 12'b0, "decided one clk after the mode registers, not with them");
+    // from here the low comparator is the live check, which reads a lit array
+    signal_mv[1] = decisive_mv;
     check(stop === full_after, $sformatf("stop %b after the window, battery full %b", stop, full_after));
 
     after_rise(last + 2);
@@ -500,6 +504,43 @@ module tb_rcp_logic;
     run_window({name, ", next window"}, row, 0.25 * period_ns, 0.25 * period_ns, 8, 1'b0);
   endtask
 
+  // The light drops while pumping: the next live-check strobe, on one clk edge in 16 while the pump
+  // runs, reads the array tap below t44, and one clk later the pump stops by the same path as the
+  // charge stop; it stays stopped after the light returns, and the next window releases it.
+  task automatic run_light_drop(input string name, input mode_row row);
+    int strobe_edge, previous_edge;
+    int phase_rises_stopped;
+
+    case_name = name;
+    check(decided === 1'b1 && park === 1'b0, "pumping before the light drops");
+    @(posedge clk_mode);
+    previous_edge = edge_index;
+    #(0.3 * period_ns) signal_mv[1] = -decisive_mv;
+    @(posedge clk_mode);
+    strobe_edge = edge_index;
+    check(strobe_edge - previous_edge == divide,
+          $sformatf("live-check strobes %0d clk apart, %0d expected", strobe_edge - previous_edge, divide));
+    check($realtime == clk_rose_at, "live-check strobe on a rising clk edge");
+    check(clk_ld === 1'b0, "no charge-stop strobe with the live check");
+    after_rise(strobe_edge);
+    check(decided === 1'b1 && park === 1'b0, "pumping on the live-check strobe");
+    after_rise(strobe_edge + 1);
+    check(decided === 1'b1, "switches on until the low reading is taken");
+    after_fall(strobe_edge + 1);
+    check(park === 1'b1, "parked half a clk after the low reading");
+    phase_rises_stopped = phase_rises;
+    after_rise(strobe_edge + 2);
+    check(decided === 1'b0 && enables === 12'b0, "switches off one clk after the low reading");
+
+    signal_mv[1] = decisive_mv;
+    repeat (3 * divide) @(posedge clk);
+    #1 check(stop === 1'b0 && decided === 1'b0 && park === 1'b1 && phase_rises == phase_rises_stopped,
+             "stopped until the next window after the light returns");
+    cases++;
+
+    run_window({name, ", next window"}, row, 0.25 * period_ns, 0.25 * period_ns, 8, 1'b0);
+  endtask
+
   // from reset to the first decision, then the sequence
   task automatic run_sequence();
     case_name = "sequence start";
@@ -536,7 +577,11 @@ module tb_rcp_logic;
     run_window("window longer than 16 clk", serial_parallel, 0.25 * period_ns, 0.25 * period_ns,
                3 * divide, 1'b0);
 
-    // charge stop
+    // light drop, then the charge stop
+    repeat (2 * divide) @(posedge clk);
+    run_light_drop("light drop, parallel", parallel);
+    repeat (2 * divide) @(posedge clk);
+    run_light_drop("light drop, serial", serial);
     repeat (2 * divide) @(posedge clk);
     run_charge_stop("charge stop, parallel", parallel);
     repeat (2 * divide) @(posedge clk);
