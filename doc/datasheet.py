@@ -34,6 +34,8 @@ COMMAND_SOURCES = {
     "model": "model, on parameters from the extracted rcp_cell",
     "logic": "RTL in Icarus",
     "flow": "OpenROAD flow",
+    "r7_cold_trim_hot": "schematic, trim and threshold in two ngspice runs",
+    "r7_hot_trim_cold": "schematic, trim and threshold in two ngspice runs",
 }
 
 
@@ -468,6 +470,15 @@ def plot_sequence(path, table, supply, source):
 MODE_COLOURS = {2: "C0", 3: "C1", 5: "C2"}
 
 
+def pumping_efficiency(row):
+    """The model's efficiency where the pump charges the battery through the averaging; where the
+    live check or the charge stop has stopped it, both powers are leakage and their ratio says
+    nothing, so no point is drawn."""
+    if row["ibat_ua"] <= 0 or not 0 < row["eff_pct"] <= 100:
+        return float("nan")
+    return row["eff_pct"]
+
+
 def plot_ratio(path, rows, points, source):
     """Battery current and efficiency against the ratio, as Figure 5 of the published design: each
     mode forced and the mode chosen, one Isc and battery a panel, the model's curves with the whole
@@ -487,7 +498,7 @@ def plot_ratio(path, rows, points, source):
             style = ({"color": "0.75", "lw": 3.0, "label": "mode chosen (model)", "zorder": 1} if not forced else
                      {"color": MODE_COLOURS[forced], "lw": 0.9, "label": f"gain {forced} forced (model)", "zorder": 2})
             current.plot(ratio, [row["ibat_ua"] for row in curve], **style)
-            efficiency.plot(ratio, [row["eff_pct"] for row in curve], **style)
+            efficiency.plot(ratio, [pumping_efficiency(row) for row in curve], **style)
         for point in (point for point in points if (point["isc_ma"], point["vbat_v"]) == (isc, vbat)):
             for axis, name in ((current, "ibat_ua"), (efficiency, "eff_pct")):
                 axis.plot(point["ratio"], point[name], "o", mfc="none", mec="k", ms=4, zorder=3)
@@ -500,6 +511,7 @@ def plot_ratio(path, rows, points, source):
             axis.set_ylim(bottom=0)
         current.set_ylabel(f"Isc {isc:g} mA, {vbat:g} V\nbattery current, uA")
         efficiency.set_ylabel("efficiency, %")
+        efficiency.set_ylim(0, 100)
     for axis in axes[-1]:
         axis.set_xlabel(f"ratio {K} Voc / Vbat (thresholds {THRESHOLDS[0]}, {THRESHOLDS[1]} dotted)")
     handles, labels = axes[0][0].get_legend_handles_labels()

@@ -241,8 +241,11 @@ Charge stop read on a plate edge
    of 6 us, between windows of 6 us, from 4.2135 V: the stop was set by the window that read
    4.2195 V at tt, after one at 4.2175 V, against 4.2195 V quiet (charge_stop), and by the one at
    4.2175 V at ss_cold, after 4.2155 V, against 4.2177 V quiet, with no stop set while the pump ran
-   (signoff sim, extracted cell, trtol 7 and 20 ns). The stop now acts up to one window period
-   late, 10 ms, in which the battery rises by microvolts at these currents.
+   (signoff sim, extracted cell, trtol 1 and 5 ns). The stop now acts up to one window period
+   late, 10 ms, in which the battery rises by microvolts at these currents. At the CI run's
+   trtol 7 and 20 ns the stop read 4.2195 V at tt but 4.2175 V at ff_hot against 4.2212 V quiet
+   (clean-clone CI run of a1e64fb), and with the live check 4.2255 V at tt (e6696e9): the latch
+   decides a few millivolts from its trip less reliably at trtol 7, as the R7 bench found.
 
 Measurement of small currents across a source resistor
    Cell input currents read from a few millivolts across 10 Ohm varied from 240 to 433 uA between
@@ -611,6 +614,14 @@ Light drop while pumping
    10 us. A first form of the bench ran to 46 us, where the turn-off of the switches, in the
    first microsecond after decided falls, weighed on a 14 us average (-1.14 to -1.24 uA); the
    stopped interval lasts to the next window, up to 10 ms, so the bench now runs to 100 us.
+
+Planted faults after a logic change
+   In the CI run of e6696e9 two planted faults did not count: stop_strobe_while_pumping no longer
+   applied, since the live check had changed the line beside the one it edits, and under
+   light_check_reads_hi the logic bench hung waiting for a live-check strobe that the stopped pump
+   never gave, so it ended on its time-out, a crash rather than a failed check. The patch is
+   written again against the current RTL, and the light-drop case waits at most 32 clk for each
+   strobe and fails a check without it; under the fault the bench now ends with 8 failed checks.
 
 Charge stop that stopped and restarted
    full parked the clock on the clk edge after it rose and released it on the edge after it fell,

@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import sys
@@ -213,3 +214,10 @@ def test_generator_without_ratio_table_fails(tmp_path, capsys):
     assert status == 1
     assert "absent.txt" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
+
+
+def test_efficiency_only_where_the_pump_charges():
+    assert datasheet.pumping_efficiency({"ibat_ua": 400.0, "eff_pct": 76.5}) == 76.5
+    for row in ({"ibat_ua": 0.02, "eff_pct": 80000.0}, {"ibat_ua": -1.0, "eff_pct": 50.0},
+                {"ibat_ua": 10.0, "eff_pct": -5.0}):
+        assert math.isnan(datasheet.pumping_efficiency(row))

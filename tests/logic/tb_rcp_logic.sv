@@ -474,12 +474,24 @@ module tb_rcp_logic;
     cases++;
   endtask
 
+  // After a stop, with its cause gone: no pump edge and every switch off for 48 clk, with the stop
+  // latch as expected, and then a window that releases the pump.
+  task automatic held_until_window(input string name, input mode_row row, input bit stop_expected,
+                                   input string message);
+    int phase_rises_stopped;
+    phase_rises_stopped = phase_rises;
+    repeat (3 * divide) @(posedge clk);
+    #1 check(stop === stop_expected && decided === 1'b0 && park === 1'b1 && phase_rises == phase_rises_stopped,
+             message);
+    cases++;
+    run_window({name, ", next window"}, row, 0.25 * period_ns, 0.25 * period_ns, 8, 1'b0);
+  endtask
+
   // The battery reaches the stop while pumping: the pump runs on, since the comparator is not read
   // while it runs, until the end of the next window reads it and sets the stop; the stop holds
   // after the battery falls back, and the window after clears it.
   task automatic run_charge_stop(input string name, input mode_row row);
     int phase_rises_full, ld_rises_full;
-    int phase_rises_stopped;
 
     case_name = name;
     check(decided === 1'b1 && park === 1'b0, "pumping before the battery is full");
@@ -494,14 +506,22 @@ module tb_rcp_logic;
     cases++;
 
     run_window({name, ", window with the battery full"}, row, 0.25 * period_ns, 0.25 * period_ns, 8, 1'b1);
-    phase_rises_stopped = phase_rises;
     set_battery_full(1'b0);
-    repeat (3 * divide) @(posedge clk);
-    #1 check(stop === 1'b1 && decided === 1'b0 && park === 1'b1 && phase_rises == phase_rises_stopped,
-             "stop held until the next window after the battery falls back");
-    cases++;
+    held_until_window(name, row, 1'b1, "stop held until the next window after the battery falls back");
+  endtask
 
-    run_window({name, ", next window"}, row, 0.25 * period_ns, 0.25 * period_ns, 8, 1'b0);
+  // The edge index of the next rising edge of clk_mode within 2 x 16 clk, or -1 (a failed check)
+  task automatic next_live_strobe(output int index);
+    index = -1;
+    fork
+      begin
+        @(posedge clk_mode);
+        index = edge_index;
+      end
+      repeat (2 * divide) @(posedge clk);
+    join_any
+    disable fork;
+    check(index >= 0, $sformatf("no live-check strobe within %0d clk while pumping", 2 * divide));
   endtask
 
   // The light drops while pumping: the next live-check strobe, on one clk edge in 16 while the pump
@@ -509,15 +529,16 @@ module tb_rcp_logic;
   // charge stop; it stays stopped after the light returns, and the next window releases it.
   task automatic run_light_drop(input string name, input mode_row row);
     int strobe_edge, previous_edge;
-    int phase_rises_stopped;
 
     case_name = name;
     check(decided === 1'b1 && park === 1'b0, "pumping before the light drops");
-    @(posedge clk_mode);
-    previous_edge = edge_index;
+    next_live_strobe(previous_edge);
     #(0.3 * period_ns) signal_mv[1] = -decisive_mv;
-    @(posedge clk_mode);
-    strobe_edge = edge_index;
+    next_live_strobe(strobe_edge);
+    if (previous_edge < 0 || strobe_edge < 0) begin
+      cases++;
+      return;
+    end
     check(strobe_edge - previous_edge == divide,
           $sformatf("live-check strobes %0d clk apart, %0d expected", strobe_edge - previous_edge, divide));
     check($realtime == clk_rose_at, "live-check strobe on a rising clk edge");
@@ -528,17 +549,11 @@ module tb_rcp_logic;
     check(decided === 1'b1, "switches on until the low reading is taken");
     after_fall(strobe_edge + 1);
     check(park === 1'b1, "parked half a clk after the low reading");
-    phase_rises_stopped = phase_rises;
     after_rise(strobe_edge + 2);
     check(decided === 1'b0 && enables === 12'b0, "switches off one clk after the low reading");
 
     signal_mv[1] = decisive_mv;
-    repeat (3 * divide) @(posedge clk);
-    #1 check(stop === 1'b0 && decided === 1'b0 && park === 1'b1 && phase_rises == phase_rises_stopped,
-             "stopped until the next window after the light returns");
-    cases++;
-
-    run_window({name, ", next window"}, row, 0.25 * period_ns, 0.25 * period_ns, 8, 1'b0);
+    held_until_window(name, row, 1'b0, "stopped until the next window after the light returns");
   endtask
 
   // from reset to the first decision, then the sequence
