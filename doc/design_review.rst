@@ -376,7 +376,8 @@ from a finished signoff run; D9 concerns the tracking of k, which comes after th
        3 mV, and no stop was set while the pump ran (trtol 1, 5 ns). In the clean-clone CI run of
        e6696e9 (trtol 7, 20 ns, with the live check) the stop read 4.2255, 4.2175 and 4.2175 V at
        tt, ss_cold and ff_hot against 4.2195, 4.2177 and 4.2212 V quiet: 4 to 6 mV off at tt and
-       ff_hot (pending d5_ramp_tolerance).
+       ff_hot (pending d5_ramp_tolerance); with the live check at trtol 1 and 5 ns, 4.2215 V at tt
+       after 4.2195 V (signoff sim).
    * - D7
      - minor
      - pytest skipped the datasheet plot test in CI because matplotlib was missing.

@@ -245,7 +245,9 @@ Charge stop read on a plate edge
    late, 10 ms, in which the battery rises by microvolts at these currents. At the CI run's
    trtol 7 and 20 ns the stop read 4.2195 V at tt but 4.2175 V at ff_hot against 4.2212 V quiet
    (clean-clone CI run of a1e64fb), and with the live check 4.2255 V at tt (e6696e9): the latch
-   decides a few millivolts from its trip less reliably at trtol 7, as the R7 bench found.
+   decides a few millivolts from its trip less reliably at trtol 7, as the R7 bench found. With
+   the live check at trtol 1 and 5 ns (signoff sim, tt) the stop read 4.2215 V after 4.2195 V,
+   within 2 mV of the quiet threshold.
 
 Measurement of small currents across a source resistor
    Cell input currents read from a few millivolts across 10 Ohm varied from 240 to 433 uA between

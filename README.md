@@ -104,8 +104,8 @@ load of 11 to 16, so that each took about twice as long:
 | startup, dr1_novdd, sh_loop, bias_unit | 1 to 30 s | 1 to 30 s | 3 each |
 | logic testbenches, OpenROAD flow | under 1 s, about 3 min | under 1 s, about 3 min | 1 each, and the flow once more in make all |
 
-That `.ci/run` took 67 minutes of wall time, against the 150 CPU-minutes and 30 minutes that the
-project aims at (signoff/pending, dr7_cpu_budget).
+That `.ci/run` took 67 minutes of wall time, and one of 76c0e5e, whose circuit is the same, 64 minutes,
+against the 150 CPU-minutes and 30 minutes that the project aims at (signoff/pending, dr7_cpu_budget).
 
 ## Use
 
