@@ -159,8 +159,10 @@ ff_hot in ``signoff run``.
        3%), and trtol 7 with the mode registers and decided behind clock gates (14.3 CPU-minutes,
        averages within 0.5%, but the window synchroniser lost its strobe at Voc 4.0 V into 2.75 V).
        The clock gates were kept, and their enables are now taken on the falling clk edge. The
-       charge-stop comparator, strobed on every clk edge, set most of the time points: it now runs
-       on every edge during the trim and on one in 16 after it. The whole-circuit decks keep the
+       charge-stop comparator, strobed on every clk edge, set most of the time points: it then ran
+       on every edge during the trim and on one in 16 after it, and now at the end of each window
+       (D5). With the trim no longer deciding on a tie, the whole-circuit decks run at trtol 7 and a
+       20 ns step, four times faster (doc/notes.rst). The whole-circuit decks keep the
        default chgtol: 1e-12 and 1e-11 moved the charge-stop trim code by one step, and 1e-13 let a
        mode register flip with its clock held low in a crossing run.
      - Not met (pending dr7_cpu_budget). CPU per bench and the CI wall time in README.md. In pump_pm
@@ -254,7 +256,7 @@ ff_hot in ``signoff run``.
      - A stop latch in the sequencing logic (now rcp_logic). full is taken on the falling clk edge, and once ready it sets the
        latch; the latch parks the clock and clears decided one clk later, by the same path as the
        window, so every switch turns off, and only the next window clears it. The charge-stop
-       comparator is strobed on one rising edge in 16 after the trim.
+       comparator is strobed with the mode comparators at the end of each window after the trim (D5).
      - ``make charge-stop-runs`` (records, tt, extracted cell, default chgtol): with the battery at
        the threshold (4.229 V, Voc 3.94 V) the pump started at 16.1 us, stopped at 16.5 us and
        stayed stopped, 0.66 stops per 20 us, the battery then losing 0.20 uA; the burst start put a
@@ -308,8 +310,9 @@ Review of the drawn cell
 The landing with the drawn cell, the model and the datasheet was reviewed by reading its netlists,
 benches, model and documents, by a clean-clone CI run, by whole-circuit runs at conditions that no
 bench runs, and by speed runs of pump_pm. Figures are from the extracted cell at the corner named.
-D5 and D10 are not met yet and stand in signoff/pending, and the ratio plot of D8 is drawn only
-from a finished signoff run; D9 concerns the tracking of k, which comes after the specification.
+D5 and D10 are now built (rows d5_* and r6_*), with the accuracy of d5_ramp at the CI run's
+tolerances in signoff/pending, and the ratio plot of D8 is drawn from the clean-clone CI run of
+e6696e9; D9 concerns the tracking of k, which comes after the specification.
 
 .. list-table::
    :header-rows: 1
@@ -408,8 +411,9 @@ from a finished signoff run; D9 concerns the tracking of k, which comes after th
        against 0.8·Voc/Vbat for each mode forced (the model's +gain=) and for the mode chosen, one
        Isc and battery a panel, the thresholds dotted, and the whole-circuit runs at tt (pump_pm,
        pump_spm, pump_sm and the crossings of ``make crossings-whole``) over the model's curves.
-     - doc/datasheet_ratio.png from ``make datasheet`` after a signoff run, ``make model-records``
-       and ``make crossings-whole``; tests/test_datasheet.py.
+     - doc/datasheet_ratio.png from ``make datasheet`` on the clean-clone CI run of e6696e9,
+       ``make model-records`` and ``make crossings-whole`` at tt; the efficiency is drawn only where
+       the model charges the battery; tests/test_datasheet.py.
 
 Junctions of the drawn cell
 ---------------------------
