@@ -320,9 +320,8 @@ full is the comparator's output, ahead of the latch. Since the comparator is nev
 pump runs, the stop acts up to one window period (10 ms) after the battery reaches the threshold,
 and at the threshold that it has with the battery quiet: with the battery raised by 2 mV in each
 pumping interval (d5_ramp) the first window to set the stop read 4.2195 V at tt and 4.2175 V at
-ss_cold, against quiet thresholds of 4.2195 and 4.2177 V (trtol 1 and a 5 ns step; at the CI run's
-trtol 7 the latch reads a few millivolts from its trip less reliably, Open items,
-d5_ramp_tolerance). The threshold
+ss_cold, against quiet thresholds of 4.2195 and 4.2177 V (trtol 1 and a 5 ns step, before the live
+check; with it, within 2 mV at every corner). The threshold
 holds from -40 to 85 C on one start-up trim: trimmed at one end of the range and used at the
 other, it lies between 4.2085 and 4.2333 V over the three corners (rows r7_cold_trim_hot and
 r7_hot_trim_cold).
@@ -559,9 +558,6 @@ summarises it. Rows of the table above that are named there read "not met, pendi
        although no node falls below -0.3 V.
    * - d6_model_low_voc
      - At Voc 1.3 V and ss_cold the model gives 16 to 29% more current than the whole circuit.
-   * - d5_ramp_tolerance
-     - At the tolerances of the CI run the threshold under pumping lies 4 to 6 mV from the quiet one
-       at tt and ff_hot, against 3 mV; the record at the reference tolerances is not run yet.
    * - offset_mismatch_ff_hot
      - One of 20 mismatch samples of the offset bench at ff_hot ends beyond 10 mV.
    * - kit_cells_in_schematics

@@ -246,8 +246,11 @@ Charge stop read on a plate edge
    trtol 7 and 20 ns the stop read 4.2195 V at tt but 4.2175 V at ff_hot against 4.2212 V quiet
    (clean-clone CI run of a1e64fb), and with the live check 4.2255 V at tt (e6696e9): the latch
    decides a few millivolts from its trip less reliably at trtol 7, as the R7 bench found. With
-   the live check at trtol 1 and 5 ns (signoff sim, tt) the stop read 4.2215 V after 4.2195 V,
-   within 2 mV of the quiet threshold.
+   the live check at trtol 1 and 5 ns (signoff sim, the record) the stop read 4.2215 V after
+   4.2195 V at tt, 4.2195 V after 4.2175 V at ss_cold and 4.2215 V after 4.2195 V at ff_hot,
+   against 4.2195, 4.2177 and 4.2212 V quiet: within 2 mV at every corner. The CI deck keeps
+   trtol 7 for its rows (no stop while pumping, the stop inside 4.15 to 4.25 V); its threshold
+   moved by 6 mV between two CI runs of the same circuit (4.2255 and 4.2195 V at tt).
 
 Measurement of small currents across a source resistor
    Cell input currents read from a few millivolts across 10 Ohm varied from 240 to 433 uA between
