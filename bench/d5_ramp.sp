@@ -16,20 +16,12 @@ vsmp smpsrc 0 pwl(0 0 5.55u 0 5.551u {vdd} 15.55u {vdd} 15.551u 0 21.55u 0 21.55
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The deck runs at trtol 7 with a 20 ns maximum step, about four times faster than at trtol 1 and
-* 5 ns, the tolerances that ngspice sets with a co-simulated device. The convergence record (make
-* convergence) sets reference_tolerances to run it at those, and compares (doc/notes.rst).
-if $?reference_tolerances
-else
-  set xtrtol=7
-end
+* The deck keeps the tolerances that ngspice sets with a co-simulated device (trtol 1, 5 ns step):
+* at trtol 7 and 20 ns the window that set the stop differed from theirs at tt and ff_hot, and
+* moved between runs of the same circuit (doc/notes.rst).
 .include $ROOT/bench/start_nodes.inc
 save smp q_stop batoc vbat decided mode1 mode0 ready
-if $?reference_tolerances
-  tran 2n 101u 0 5n
-else
-  tran 2n 101u 0 20n
-end
+tran 2n 101u 0 5n
 .include $ROOT/bench/start_check.inc
 if excursion le 0.5
   wrdata ramp.txt v(smp) v(q_stop) v(batoc) v(vbat) v(decided) v(mode1) v(mode0) v(ready)

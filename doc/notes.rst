@@ -250,7 +250,9 @@ Charge stop read on a plate edge
    4.2195 V at tt, 4.2195 V after 4.2175 V at ss_cold and 4.2215 V after 4.2195 V at ff_hot,
    against 4.2195, 4.2177 and 4.2212 V quiet: within 2 mV at every corner. The CI deck keeps
    trtol 7 for its rows (no stop while pumping, the stop inside 4.15 to 4.25 V); its threshold
-   moved by 6 mV between two CI runs of the same circuit (4.2255 and 4.2195 V at tt).
+   moved by 6 mV between two CI runs of the same circuit (4.2255 and 4.2195 V at tt). Since the
+   window that sets the stop is a discrete outcome and differed from the reference at tt and
+   ff_hot, d5_ramp now keeps trtol 1 and 5 ns, at about four times the CPU time.
 
 Measurement of small currents across a source resistor
    Cell input currents read from a few millivolts across 10 Ohm varied from 240 to 433 uA between

@@ -59,7 +59,7 @@ whole-circuit benches run at trtol 7 with a 20 ns maximum step (doc/notes.rst).
 | charge-stop threshold over 20 mismatch samples | 4.2049 to 4.2351 V | | | 4.15 to 4.25 V | charge_stop |
 | comparator offset after trim, worst of 20 mismatch samples | 2.50 mV | | | at most 10 mV | offset |
 | charge-stop threshold with vbsns open on the internal pull-up | 4.2248 V | 4.2223 V | 4.2240 V | 4.15 to 4.25 V | r9_open_sense |
-| battery at the first window that sets the stop, raised 2 mV a pumping interval | 4.2255 V | 4.2175 V | 4.2175 V | 4.15 to 4.25 V, no stop while pumping | d5_ramp |
+| battery at the first window that sets the stop, raised 2 mV a pumping interval (signoff sim at trtol 1, which the deck now keeps) | 4.2215 V | 4.2195 V | 4.2215 V | 4.15 to 4.25 V, no stop while pumping | d5_ramp |
 | battery current over the stopped interval after Isc falls from 1 mA to 50 uA while pumping | -0.42 uA | -0.39 uA | -0.48 uA | at least -1 uA | r6_light_drop |
 | bias settled and reset released after the supply ramp | 2.6 us | 3.1 us | 2.1 us | at most 10 us | startup |
 | battery current with vdd absent, largest | 0.03 uA | 0.01 uA | 0.34 uA | at most 1 uA | dr1_novdd |
@@ -92,7 +92,7 @@ load of 11 to 16, so that each took about twice as long:
 |---|---|---|---|
 | pump_pm, pump_spm, pump_sm | 5 to 7 min | 14 to 18 min | 9 |
 | pump_gates | 30 min | 59 min | 1 |
-| d5_ramp (101 us, seven windows) | 6 min before the live check | 20 to 25 min | 3 |
+| d5_ramp (101 us, seven windows, trtol 1 and 5 ns) | about 35 min with one other CI run beside it | not yet in a CI run | 3 |
 | r6_light_drop (100 us) | 6 to 8 min | 20 to 22 min | 3 |
 | r2_window | 1.5 to 2 min | 5 min | 3 |
 | charge_stop, r9_open_sense | 1 to 1.5 min | 1.5 to 3 min | 23 and 3, and 3 under the planted divider fault |
