@@ -622,6 +622,16 @@ Light drop while pumping
    first microsecond after decided falls, weighed on a 14 us average (-1.14 to -1.24 uA); the
    stopped interval lasts to the next window, up to 10 ms, so the bench now runs to 100 us.
 
+Burst start seen at the battery pin
+   In pump_pm at tt (clean-clone CI run of 76c0e5e, extracted cell) ready rose at 4.30 us, both
+   mode registers at 15.90 us and decided at 16.10 us, one edge each; in the window the battery
+   pin carried -0.007 uA on average. From the window's end to 16.2 us it carried -598 uA on
+   average and -16.4 mA at its peak as decided closed the switches and the battery charged the
+   parked cells, about 0.39 nC a window, or 0.04 uA over a 10 ms period; the top plates rose
+   1.06 V above vout at 16.21 us against 0.115 V when steady. This is the burst start of
+   sr1_burst (pending), which no pump row reads. vsa fell from 3.94 V in the window to 2.27 V at
+   its lowest while pumping, so G vsa stayed 8% above vbat against the live check's 4%.
+
 Planted faults after a logic change
    In the CI run of e6696e9 two planted faults did not count: stop_strobe_while_pumping no longer
    applied, since the live check had changed the line beside the one it edits, and under
