@@ -10,19 +10,9 @@ vsmp smpsrc 0 pwl(0 0 1.05u 0 1.051u {vdd} 3.55u {vdd} 3.551u 0 4.05u 0 4.051u {
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The deck runs at trtol 7 with a 20 ns maximum step, about four times faster than at trtol 1 and
-* 5 ns, the tolerances that ngspice sets with a co-simulated device. The convergence record (make
-* convergence) sets reference_tolerances to run it at those, and compares (doc/notes.rst).
-if $?reference_tolerances
-else
-  set xtrtol=7
-end
+.include $ROOT/bench/tolerances.inc
 save vsa vbat ready mode1 mode0 decided vpin#branch varr#branch
-if $?reference_tolerances
-  tran 2n 10.5u 0 5n
-else
-  tran 2n 10.5u 0 20n
-end
+tran 2n 10.5u 0 $tmax
 wrdata trimwin.txt v(decided) v(mode1) v(mode0) v(ready) v(vsa) i(vpin) i(varr)
 rusage totalcputime
 .endc

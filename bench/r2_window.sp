@@ -9,20 +9,10 @@ vsmp smpsrc 0 pwl(0 0 5.55u 0 5.551u {vdd} 15.55u {vdd} 15.551u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The deck runs at trtol 7 with a 20 ns maximum step, about four times faster than at trtol 1 and
-* 5 ns, the tolerances that ngspice sets with a co-simulated device. The convergence record (make
-* convergence) sets reference_tolerances to run it at those, and compares (doc/notes.rst).
-if $?reference_tolerances
-else
-  set xtrtol=7
-end
+.include $ROOT/bench/tolerances.inc
 .include $ROOT/bench/start_nodes.inc
 save mode1 mode0 ready decided vpin#branch varr#branch xtop.xpump.xcell0.gin xtop.xpump.xcell0.gser xtop.xpump.xcell0.gout xtop.xpump.xcell1.gin xtop.xpump.xcell1.gser xtop.xpump.xcell1.gout xtop.xpump.xcell2.gin xtop.xpump.xcell2.gser xtop.xpump.xcell2.gout xtop.xpump.xcell3.gin xtop.xpump.xcell3.gser xtop.xpump.xcell3.gout
-if $?reference_tolerances
-  tran 2n 17u 0 5n
-else
-  tran 2n 17u 0 20n
-end
+tran 2n 17u 0 $tmax
 .include $ROOT/bench/start_check.inc
 if excursion le 0.5
   wrdata window.txt v(decided) v(mode1) v(mode0) v(ready) v(vsa) v(vbat) i(vpin) i(varr) v(xtop.xpump.xcell0.vin) v(xtop.xpump.xcell0.win) v(xtop.xpump.xcell0.wser) v(xtop.xpump.xcell0.t1) v(xtop.xpump.xcell0.t2) v(xtop.xpump.xcell0.vh) v(xtop.xpump.xcell0.gin) v(xtop.xpump.xcell0.gser) v(xtop.xpump.xcell0.gout) v(xtop.xpump.vout0) v(xtop.xpump.xcell1.vin) v(xtop.xpump.xcell1.win) v(xtop.xpump.xcell1.wser) v(xtop.xpump.xcell1.t1) v(xtop.xpump.xcell1.t2) v(xtop.xpump.xcell1.vh) v(xtop.xpump.xcell1.gin) v(xtop.xpump.xcell1.gser) v(xtop.xpump.xcell1.gout) v(xtop.xpump.vout1) v(xtop.xpump.xcell2.vin) v(xtop.xpump.xcell2.win) v(xtop.xpump.xcell2.wser) v(xtop.xpump.xcell2.t1) v(xtop.xpump.xcell2.t2) v(xtop.xpump.xcell2.vh) v(xtop.xpump.xcell2.gin) v(xtop.xpump.xcell2.gser) v(xtop.xpump.xcell2.gout) v(xtop.xpump.vout2) v(xtop.xpump.xcell3.vin) v(xtop.xpump.xcell3.win) v(xtop.xpump.xcell3.wser) v(xtop.xpump.xcell3.t1) v(xtop.xpump.xcell3.t2) v(xtop.xpump.xcell3.vh) v(xtop.xpump.xcell3.gin) v(xtop.xpump.xcell3.gser) v(xtop.xpump.xcell3.gout) v(xtop.xpump.vout3)

@@ -16,20 +16,10 @@ vsmp smpsrc 0 pwl(0 0 5.55u 0 5.551u {vdd} 15.55u {vdd} 15.551u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The deck runs at trtol 7 with a 20 ns maximum step, about four times faster than at trtol 1 and
-* 5 ns, the tolerances that ngspice sets with a co-simulated device. The convergence record (make
-* convergence) sets reference_tolerances to run it at those, and compares (doc/notes.rst).
-if $?reference_tolerances
-else
-  set xtrtol=7
-end
+.include $ROOT/bench/tolerances.inc
 .include $ROOT/bench/start_nodes.inc
 save decided mode1 mode0 ready vsa vbat vbatoc#branch varr#branch
-if $?reference_tolerances
-  tran 2n 100u 0 5n
-else
-  tran 2n 100u 0 20n
-end
+tran 2n 100u 0 $tmax
 .include $ROOT/bench/start_check.inc
 if excursion le 0.5
   wrdata light.txt v(decided) v(mode1) v(mode0) v(ready) v(vsa) v(vbat) i(vbatoc) i(varr)
