@@ -185,6 +185,9 @@ Operating conditions
      - 2.75 to 4.2 V
    * - supply vdd
      - 1.71 to 1.89 V
+   * - supply ramp
+     - vdd at 1.71 V within 1 us, before rst_n rises; the offset and charge-stop figures are for
+       this ramp
    * - junction temperature
      - -40 to 85 C
    * - pump clock clk
@@ -253,9 +256,10 @@ Operation
 Start-up and sampling sequence
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The battery is present before vdd. rcp_por holds rst_n low until vdd and the bias are up. The trim
-in rcp_logic then sets cal, shorts each comparator input to its reference side and runs five successive
-approximation steps of two clk cycles each. ready rises 13 clk cycles after rst_n, mode strobes
+The battery is present before vdd. rcp_por releases rst_n once vdd passes its trip near 1.5 V and
+the bias is up, so on a supply ramp slower than the 1 us of the testbenches the trim runs below
+1.71 V. The trim in rcp_logic sets cal, shorts each comparator input to its reference side and runs
+five successive approximation steps of two clk cycles each. ready rises 13 clk cycles after rst_n, mode strobes
 are ignored until then, and the trim's clock stops once ready is high.
 
 At each rise of smp the pump clock stops with both bottom plates of every cell parked low, decided
@@ -559,7 +563,8 @@ summarises it. Rows of the table above that are named there read "not met, pendi
    * - d6_model_low_voc
      - At Voc 1.3 V and ss_cold the model gives 16 to 29% more current than the whole circuit.
    * - offset_mismatch_ff_hot
-     - One of 20 mismatch samples of the offset bench at ff_hot ends beyond 10 mV.
+     - One of 20 mismatch samples of the offset bench at ff_hot ends beyond 10 mV. On a slow vdd
+       ramp the offset at ff_hot misses by more, since the trim then runs near the trip of rcp_por.
    * - kit_cells_in_schematics
      - Three kit inverters inside rcp_por and rcp_sh are simulated from the kit's netlist.
    * - dr7_cpu_budget

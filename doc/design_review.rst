@@ -414,6 +414,12 @@ e6696e9; D9 concerns the tracking of k, which comes after the specification.
      - doc/datasheet_ratio.png from ``make datasheet`` on the clean-clone CI run of e6696e9,
        ``make model-records`` and ``make crossings-whole`` at tt; the efficiency is drawn only where
        the model charges the battery; tests/test_datasheet.py.
+   * - D11
+     - minor
+     - The datasheet had rcp_por hold rst_n until vdd was up; it releases near 1.5 V, so on slow
+       ramps the trim runs below 1.71 V.
+     - Datasheet start-up text, supply-ramp condition, offset_mismatch_ff_hot.
+     - No bench trims on a slow ramp.
 
 Junctions of the drawn cell
 ---------------------------
