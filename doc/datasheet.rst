@@ -256,11 +256,12 @@ Operation
 Start-up and sampling sequence
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The battery is present before vdd. rcp_por releases rst_n once vdd passes its trip near 1.5 V and
-the bias is up, so on a supply ramp slower than the 1 us of the testbenches the trim runs below
-1.71 V. The trim in rcp_logic sets cal, shorts each comparator input to its reference side and runs
-five successive approximation steps of two clk cycles each. ready rises 13 clk cycles after rst_n, mode strobes
-are ignored until then, and the trim's clock stops once ready is high.
+The battery is present before vdd. rcp_por releases rst_n once vdd passes the trip that its
+divider sets near 1.5 V and the bias is up, so on a supply ramp slower than the 1 us of the
+testbenches the trim runs below 1.71 V. The trim in rcp_logic sets cal, shorts each comparator
+input to its reference side and runs five successive approximation steps of two clk cycles each.
+ready rises 13 clk cycles after rst_n, mode strobes are ignored until then, and the trim's clock
+stops once ready is high.
 
 At each rise of smp the pump clock stops with both bottom plates of every cell parked low, decided
 is cleared and every switch turns off. The array settles towards Voc and A1 tracks vk onto the hold
